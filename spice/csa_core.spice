@@ -3,7 +3,7 @@
 * which lets the loop benches break each loop at its own OTA.
 
 .subckt csa_core VDD VSS IN CSAOUT DRIVE SENSE VCM IB_CSA IB_SERVO RST BOOST PD PDB
-xota VDD VSS VCM IN DRIVE IB_CSA PD PDB csa_ota
+xota VDD VSS VCM IN DRIVE IB_CSA PD PDB RST csa_ota
 xservo VDD VSS SENSE VCM IN IB_SERVO RST BOOST PD PDB servo
 xreset VDD VSS IN CSAOUT VCM RST reset_switch
 
