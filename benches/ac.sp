@@ -1,6 +1,7 @@
 * Lizard-Ohm ac: transimpedance, bandwidth and high-pass corner at 100 pA DC
 .param idc=100p
 .include fixture.spice
+.include supplies.spice
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc} ac 1

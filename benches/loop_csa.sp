@@ -1,6 +1,7 @@
 * Lizard-Ohm loop_csa: CSA loop at the OTA output, reset open or closed, by Tian's double injection
 .param rst=0 idc=100p
 .include fixture.spice
+.include supplies.spice
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc}

@@ -1,6 +1,7 @@
 * Lizard-Ohm loop_diff: differentiator loop at the OTA output, by Tian's double injection
 .param idc=100p
 .include fixture.spice
+.include supplies.spice
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc}

@@ -1,6 +1,7 @@
 * Lizard-Ohm noise: output noise 1 to 100 kHz over 10 MOhm at 100 pA DC
 .param idc=100p
 .include fixture.spice
+.include supplies.spice
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc} ac 1

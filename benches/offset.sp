@@ -1,6 +1,7 @@
 * Lizard-Ohm offset: input node against VCM, awake with no pore current
 .param idc=0
 .include fixture.spice
+.include supplies.spice
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc}

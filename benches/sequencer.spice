@@ -1,7 +1,8 @@
 * Lizard-Ohm bench sequencer: PD pin, clock and the wake-up logic co-simulated in Icarus
 * PD is released at {t_release}; PD and CLK reach the channel through 1 kOhm with 2 ns edges.
+.include power_up.spice
 
-vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 2n} 0)
+vpd pd_source 0 pwl(0 0 {t_supply} {vdd} {t_release} {vdd} {t_release + 2n} 0)
 rpd pd_source pdin 1k
 vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 rclk clk_source clk 1k
