@@ -1,6 +1,7 @@
 * Lizard-Ohm servo: standing current, range and the output devices' own current at V_GS = 0
 .param idc=0
 .include fixture.spice
+.include supplies.spice
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc}
@@ -28,23 +29,28 @@ else
 end
 print standing_pa
 
-* range: the pore current that the servo still holds, swept outward each way so that every
-* point starts from its neighbour's solution. Each sweep starts 0.5 nA on the other side,
-* because a sweep's first point can land in the railed state that the op aid avoids.
-dc ipore 500p -8n -100p
+* range: the pore current that the servo still holds, swept outward from the awake operating point at
+* zero current, so that each point starts from its neighbour's solution
+let offset_mv = (v(xchannel.csaout) - v(vcm)) * 1e3
+print offset_mv
+dc ipore 0 -6n -100p
 let sourcing = v(xchannel.csaout) - v(vcm)
-dc ipore -500p 8n 100p
+dc ipore 0 6n 100p
 let sinking = v(xchannel.csaout) - v(vcm)
 set wr_singlescale
 wrdata range_source.txt dc1.sourcing
 wrdata range_sink.txt dc2.sinking
 
-* floor: in power-down the mirror gates sit on their rails, so each stack has V_GS = 0
+* floor: in power-down the mirror gates sit on their rails, so each stack has V_GS = 0. The chip is
+* powered up into power-down from zero (uic), because the operating point in power-down is
+* ill-conditioned at ss_cold, and read 20 us later.
 let vdd_level = dc2.v(vdd)[0]
 alter vpd dc = vdd_level
-op
-let sink_floor_pa = abs(@n.xchannel.xsplit.xcore.xservo.xsink_out_0.nsg13_lv_nmos[ids]) * 1e12
-let source_floor_pa = abs(@n.xchannel.xsplit.xcore.xservo.xsource_out_0.nsg13_lv_pmos[ids]) * 1e12
+save @n.xchannel.xsplit.xcore.xservo.xsink_out_0.nsg13_lv_nmos[ids] @n.xchannel.xsplit.xcore.xservo.xsource_out_0.nsg13_lv_pmos[ids]
+tran 100n 20u uic
+let last = length(time) - 1
+let sink_floor_pa = abs(@n.xchannel.xsplit.xcore.xservo.xsink_out_0.nsg13_lv_nmos[ids][last]) * 1e12
+let source_floor_pa = abs(@n.xchannel.xsplit.xcore.xservo.xsource_out_0.nsg13_lv_pmos[ids][last]) * 1e12
 print sink_floor_pa source_floor_pa
 .endc
 .end

@@ -13,7 +13,10 @@ xchannel vdd 0 in out vcm ibias pdin rst boost channel
 tran 10n 66u
 set wr_singlescale
 wrdata wake.txt v(out) v(xchannel.xsplit.inn)
-meas tran rst_fall when v(rst)={vdd/2} fall=1
-meas tran boost_fall when v(boost)={vdd/2} fall=1
+let half_supply = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran release when v(pdin)=$&half_supply fall=1
+meas tran rst_fall when v(rst)=$&half_supply fall=1 td=$&release
+meas tran boost_fall when v(boost)=$&half_supply fall=1 td=$&release
+echo "$&release $&rst_fall $&boost_fall" > timing.txt
 .endc
 .end

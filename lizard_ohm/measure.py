@@ -10,13 +10,32 @@ class MeasureError(ValueError):
     """A result that can't be measured: missing, garbled or without the event asked for."""
 
 
-def read_table(path, columns):
-    """Read a wrdata file as an array of shape (rows, columns), refusing anything else."""
+def _lines(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    return path.read_text().splitlines()
+
+
+def read_table_row(path, columns):
+    """Read a file of one line of numbers, as a bench writes its event times."""
+    lines = [line for line in _lines(path) if line.strip()]
+    if len(lines) != 1:
+        raise MeasureError(f"{path}: {len(lines)} lines, expected one")
+    try:
+        values = np.array([float(word) for word in lines[0].split()])
+    except ValueError:
+        raise MeasureError(f"{path}: not a row of numbers: {lines[0][:60]!r}") from None
+    if len(values) != columns or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: expected {columns} finite numbers")
+    return values
+
+
+def read_table(path, columns):
+    """Read a wrdata file as an array of shape (rows, columns), refusing anything else."""
+    path = Path(path)
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(_lines(path), 1):
         if not line.strip():
             continue
         try:
@@ -148,6 +167,18 @@ def settling_error(time, signal, reference, t_from, t_to, scale):
     inside = (time >= t_from) & (time <= t_to)
     ends = np.interp([t_from, t_to], time, error)
     return float(max(ends.max(), error[inside].max(initial=0.0)))
+
+
+def window_mean(time, signal, t_from, t_to):
+    """Time average of a signal over [t_from, t_to], by the trapezoid rule on its own samples."""
+    time = _rising(time, "time")
+    if t_from < time[0] or t_to > time[-1] or t_from >= t_to:
+        raise MeasureError(f"the window {t_from:g} to {t_to:g} s is not inside the run")
+    signal = np.asarray(signal, dtype=float)
+    inside = (time > t_from) & (time < t_to)
+    t = np.concatenate(([t_from], time[inside], [t_to]))
+    y = np.concatenate(([np.interp(t_from, time, signal)], signal[inside], [np.interp(t_to, time, signal)]))
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (t_to - t_from))
 
 
 def step_size(time, signal, t_edge, before=(-2e-6, -0.2e-6), after=(1e-6, 3e-6)):

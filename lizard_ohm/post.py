@@ -11,7 +11,8 @@ from lizard_ohm import measure
 Z_T = 10e6            # the specification divides input-referred figures by 10 MOhm
 NOISE_BAND = (1e3, 100e3)
 REFERENCE_HZ = 100e3
-RANGE_LIMIT_V = 0.05    # CSAOUT off VCM by this much: the servo no longer holds the pore current
+RANGE_LIMIT_V = 0.05
+WAKE_READ = (50e-6, 55e-6)   # read window after the release of PD    # CSAOUT off VCM by this much: the servo no longer holds the pore current
 
 
 def _folder():
@@ -46,9 +47,15 @@ def loop(folder):
 
 def wake(folder):
     time, out, reference = measure.read_table(folder / "wake.txt", 3).T
-    release = float(os.environ.get("LIZARD_RELEASE", "10e-6"))
-    error = measure.settling_error(time, out, reference, release + 50e-6, release + 55e-6, Z_T)
-    return {"error_pa": error * 1e12}
+    release, _, boost_fall = measure.read_table_row(folder / "timing.txt", 3)
+    read_from, read_to = release + WAKE_READ[0], release + WAKE_READ[1]
+    if not boost_fall < read_from:
+        raise measure.MeasureError("BOOST falls inside or after the read window")
+    error = measure.settling_error(time, out, reference, read_from, read_to, Z_T)
+    # the parts of the error: what the boosted loop left, and the step that BOOST's fall makes at IN
+    residual = measure.window_mean(time, out - reference, boost_fall - 1e-6, boost_fall - 0.1e-6) / Z_T
+    shift = measure.step_size(time, out - reference, boost_fall, before=(-2e-6, -0.1e-6), after=(0.5e-6, 1.5e-6)) / Z_T
+    return {"error_pa": error * 1e12, "boost_residual_pa": residual * 1e12, "boost_step_pa": shift * 1e12}
 
 
 def step(folder):
@@ -61,11 +68,13 @@ def step(folder):
 
 
 def servo(folder):
-    # two sweeps outward through zero: one falling (sourcing side), one rising (sinking side)
-    falling = measure.read_table(folder / "range_source.txt", 2)[::-1]
-    rising = measure.read_table(folder / "range_sink.txt", 2)
-    below, _ = measure.following_range(*falling.T, RANGE_LIMIT_V)
-    _, above = measure.following_range(*rising.T, RANGE_LIMIT_V)
+    # two sweeps outward from zero, joined into one rising sweep through zero
+    sourcing = measure.read_table(folder / "range_source.txt", 2)
+    sinking = measure.read_table(folder / "range_sink.txt", 2)
+    if sourcing[0, 0] != 0 or sinking[0, 0] != 0:
+        raise measure.MeasureError("each range sweep must start at zero current")
+    current, deviation = np.concatenate((sourcing[:0:-1], sinking)).T
+    below, above = measure.following_range(current, deviation, RANGE_LIMIT_V)
     return {"range_na": min(below, above) * 1e9, "sink_range_na": above * 1e9, "source_range_na": below * 1e9}
 
 

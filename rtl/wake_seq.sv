@@ -7,7 +7,7 @@
 
 module wake_seq #(
     parameter int RST_CYCLES = 6,
-    parameter int BOOST_CYCLES = 40
+    parameter int BOOST_CYCLES = 46
 ) (
     input  logic clk,
     input  logic pd,

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,3 +38,52 @@ def test_post_fails_without_its_results(tmp_path):
 def test_post_refuses_an_unknown_figure(tmp_path):
     code, _ = run_post(tmp_path, "nothing")
     assert code == 2
+
+
+def write_sweep(path, current, deviation):
+    path.write_text("".join(f"{i:.6e} {d:.6e}\n" for i, d in zip(current, deviation)))
+
+
+def test_servo_range_joins_the_two_sweeps(tmp_path):
+    current = np.linspace(0, 6e-9, 61)
+    write_sweep(tmp_path / "range_source.txt", -current, np.where(current > 3.4e-9, (current - 3.4e-9) * 1e8, 1e-3))
+    write_sweep(tmp_path / "range_sink.txt", current, np.where(current > 4.6e-9, -(current - 4.6e-9) * 1e8, -1e-3))
+    code, figures = run_post(tmp_path, "servo")
+    assert code == 0
+    assert float(figures["source_range_na"]) == pytest.approx(3.9, abs=0.01)
+    assert float(figures["sink_range_na"]) == pytest.approx(5.1, abs=0.01)
+    assert float(figures["range_na"]) == pytest.approx(3.9, abs=0.01)
+
+
+def test_servo_range_refuses_a_sweep_that_does_not_start_at_zero(tmp_path):
+    current = np.linspace(0.5e-9, 6e-9, 56)
+    write_sweep(tmp_path / "range_source.txt", -current, np.zeros_like(current))
+    write_sweep(tmp_path / "range_sink.txt", current, np.zeros_like(current))
+    code, figures = run_post(tmp_path, "servo")
+    assert code != 0 and not figures
+
+
+def write_wake(folder, residual, step, tail):
+    # OUT against INN: the boosted loop's residual, a step at BOOST's fall, then a slow drift
+    time = np.linspace(0, 70e-6, 7001)
+    error = np.where(time < 51.5e-6, residual, residual + step + tail * (time - 51.5e-6) / 10e-6) * 10e6
+    (folder / "wake.txt").write_text("".join(f"{t:.9e} {0.6 + e:.9e} 0.6\n" for t, e in zip(time, error)))
+    (folder / "timing.txt").write_text("1e-05 1.75e-05 5.15e-05\n")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wake_error_and_its_parts(tmp_path, sign):
+    write_wake(tmp_path, sign * 4e-12, sign * 7e-12, sign * 3e-12)
+    code, figures = run_post(tmp_path, "wake")
+    assert code == 0
+    assert float(figures["boost_residual_pa"]) == pytest.approx(sign * 4, abs=0.05)
+    assert float(figures["boost_step_pa"]) == pytest.approx(sign * 7, abs=0.1)
+    # largest |error| over 60 to 65 us: residual, step and 13.5 us of drift
+    assert float(figures["error_pa"]) == pytest.approx(4 + 7 + 3 * 1.35, abs=0.05)
+
+
+def test_wake_refuses_boost_inside_the_read(tmp_path):
+    write_wake(tmp_path, 0, 0, 0)
+    (tmp_path / "timing.txt").write_text("1e-05 1.75e-05 6.1e-05\n")
+    code, figures = run_post(tmp_path, "wake")
+    assert code != 0 and not figures

@@ -184,7 +184,36 @@ def test_step_size_removes_droop_and_keeps_sign():
         assert measure.step_size(time, signal, 20e-6) == pytest.approx(size, rel=0.002)
 
 
+def test_window_mean_of_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 10e-6, 37)
+    assert measure.window_mean(time, 3 + 2e5 * time, 2.5e-6, 7.5e-6) == pytest.approx(3 + 2e5 * 5e-6)
+
+
+def test_window_mean_sees_a_step_by_its_share():
+    time = np.linspace(0, 10e-6, 1001)
+    assert measure.window_mean(time, np.where(time < 4e-6, -1.0, 2.0), 2e-6, 8e-6) == pytest.approx(1.0, abs=0.01)
+
+
+def test_window_mean_outside_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(np.linspace(0, 1, 11), np.zeros(11), 0.5, 1.5)
+
+
 # reading results
+
+def test_row_reads_numbers(tmp_path):
+    path = tmp_path / "timing.txt"
+    path.write_text("1e-05 1.75e-05 5.15e-05\n")
+    assert list(measure.read_table_row(path, 3)) == [1e-05, 1.75e-05, 5.15e-05]
+
+
+@pytest.mark.parametrize("text", ["", "1 2\n", "1 2 3\n4 5 6\n", "1 x 3\n", "1 inf 3\n"])
+def test_garbled_row_fails(tmp_path, text):
+    path = tmp_path / "timing.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table_row(path, 3)
+
 
 def test_table_reads_columns(tmp_path):
     path = tmp_path / "a.txt"
