@@ -1,10 +1,15 @@
 # Lizard-Ohm builds, tests and sweeps
 CONFIG := signoff/lizard_ohm.toml
+PYTHON_EXE ?= python3
 TT_BENCHES := step ac noise active pd loop_csa loop_diff loop_servo servo offset wake
+CROSSINGS := sf fs ff_hot_low ss_cold_high ss_bcs_passives ff_wcs_passives
+CROSSING_BENCHES := loop_csa loop_diff servo pd ac wake
+LEAKAGES := -1n,-0.3n,0,0.3n,1n
+CORE_SCHEMATICS := spice/csa_core.spice spice/csa_ota.spice spice/servo.spice spice/reset_switch.spice
 
-.PHONY: all rtl test tt signoff clean
+.PHONY: all rtl layout extract test tt signoff crossings wake-sweep clean
 
-all: rtl
+all: rtl extract
 
 rtl: build/rtl/wake_seq.vvp
 
@@ -12,14 +17,36 @@ build/rtl/wake_seq.vvp: rtl/wake_seq_pins.sv rtl/wake_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
+layout: build/layout/csa_core.gds
+
+build/layout/csa_core.gds: layout/csa_core.py $(CORE_SCHEMATICS)
+	$(PYTHON_EXE) layout/csa_core.py --png
+
+extract: build/extracted/csa_core_merged.spice
+
+build/extracted/csa_core_merged.spice: build/layout/csa_core.gds lizard_ohm/extraction.py $(CORE_SCHEMATICS)
+	signoff extract layout/extract.toml csa_core
+	python3 -m lizard_ohm.extraction build/extracted/csa_core.spice $@ csa_core $(CORE_SCHEMATICS)
+
 test:
 	python3 -m pytest -q tests
 
-tt: rtl
+tt: all
 	for bench in $(TT_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-signoff: rtl
+signoff: all
 	signoff run $(CONFIG)
+
+# outside CI: each block's shortest bench at the crossings, and the wake-up over the leakage range
+crossings: all
+	mkdir -p build
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/lizard_ohm.toml $$bench --corner $$corner --samples 0; done; done 2>&1 | tee build/crossings.log
+
+wake-sweep: all
+	mkdir -p build
+	for corner in tt ff_hot; do \
+	    signoff sim $(CONFIG) wake --corner $$corner --samples 0 --at ileak=$(LEAKAGES); done 2>&1 | tee build/wake_sweep.log
 
 clean:
 	rm -rf build

@@ -9,9 +9,4 @@ xreset VDD VSS IN CSAOUT VCM RST reset_switch
 
 * C_int, 200 fF: sets Z_T = R_f C_d / C_int with the differentiator
 xcint CSAOUT IN cap_cmim w=11.49u l=11.49u
-
-* wire loads, estimated at 0.1 fF/um of Metal2 over a 150 um by 100 um core
-cw_in IN VSS 8f
-cw_csaout CSAOUT VSS 12f
-cw_vcm VCM VSS 15f
 .ends csa_core

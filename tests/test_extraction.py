@@ -1,0 +1,86 @@
+"""Merging the fingers of an extracted netlist."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lizard_ohm import extraction
+
+ROOT = Path(__file__).resolve().parent.parent
+
+NETLIST = """* pair, extracted
+.subckt pair D G S B
+X0 D G S B sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5u l=0.4u pre_layout=0
+X1 S G D B sg13_lv_nmos ad=3p pd=4u as=1p ps=2u w=5u l=0.4u pre_layout=0
+X2 D G S B sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5u l=1u pre_layout=0
+X3 D S G B sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5u l=0.4u pre_layout=0
+X4 D S B rppd l=18.6u w=0.5u b=0
+Cw0 D G 1.5e-15
+.ends pair
+"""
+
+
+def merged_devices(text):
+    lines, count = extraction.merge(text.splitlines(keepends=True))
+    return [extraction.parse_device(line) for line in lines if line.startswith("Xm")], lines, count
+
+
+def test_fingers_in_either_orientation_merge():
+    devices, _, count = merged_devices(NETLIST)
+    assert count == 3
+    first = devices[0]
+    assert first[1] == ["D", "G", "S", "B"] and first[3]["ng"] == "2"
+    assert extraction.value(first[3]["w"]) == pytest.approx(10e-6)
+    # the swapped finger's source area counts on the drain side
+    assert extraction.value(first[3]["ad"]) == pytest.approx(2e-12)
+    assert extraction.value(first[3]["as"]) == pytest.approx(6e-12)
+
+
+def test_other_lengths_and_gates_stay_apart_and_the_rest_passes():
+    devices, lines, _ = merged_devices(NETLIST)
+    assert sorted(device[3]["l"] for device in devices) == ["0.4u", "0.4u", "1u"]
+    assert any(line.startswith("X4 ") for line in lines) and any(line.startswith("Cw0 ") for line in lines)
+    assert lines[-1].startswith(".ends")
+
+
+@pytest.mark.parametrize("text", ["2.5q", "", "u"])
+def test_garbled_number_fails(text):
+    with pytest.raises(extraction.ExtractionError):
+        extraction.value(text)
+
+
+def test_transistor_without_geometry_fails():
+    with pytest.raises(extraction.ExtractionError):
+        extraction.merge(["X0 D G S B sg13_lv_nmos w=5u l=0.4u\n", ".ends\n"])
+
+
+SCHEMATIC = """* pair, schematic
+.subckt half D G S B
+XM1 D G mid B sg13_lv_nmos w=5u l=0.4u ; unit
+XM2 mid G S B sg13_lv_nmos w=5u l=1u
+.ends half
+.subckt pair D G S B
+xleft D G S B half
+.ends pair
+"""
+
+
+def test_merged_devices_take_their_schematic_paths(tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(SCHEMATIC)
+    names = extraction.schematic_names(extraction.read_subcircuits([path]), "pair")
+    extracted = ["X0 D G xleft_mid B sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5u l=0.4u\n",
+                 "X1 xleft_mid G S B sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5u l=1u\n",
+                 "X2 D D D B sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5u l=1u\n", ".ends pair\n"]
+    lines, _ = extraction.merge(extracted, names)
+    assert [line.split()[0] for line in lines[:3]] == ["Xleft.xm1", "Xleft.xm2", "Xm2"]
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    schematic = tmp_path / "pair.spice"
+    schematic.write_text(SCHEMATIC)
+    done = subprocess.run([sys.executable, "-m", "lizard_ohm.extraction", str(tmp_path / "none.spice"), str(tmp_path / "out.spice"),
+                           "pair", str(schematic)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and not (tmp_path / "out.spice").exists()
