@@ -1,5 +1,9 @@
 * Lizard-Ohm loop_diff: differentiator loop at the OTA output, by Tian's double injection
 .param idc=100p
+.option klu
+* gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
+* operating point of the drawn core lands railed at ss_cold.
+.option gmin=1e-13
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice

@@ -1,5 +1,9 @@
 * Lizard-Ohm loop_servo: servo loop at its input from CSAOUT, by Tian's double injection
 .param idc=100p boost=0
+.option klu
+* gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
+* operating point of the drawn core lands railed at ss_cold.
+.option gmin=1e-13
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice
@@ -11,9 +15,6 @@ vboost boost 0 {boost*vdd}
 xchannel vdd 0 in out vcm ibias pdin rst boost csaout csaout sense out channel_split
 
 .include op_aid_open.spice
-* The servo's currents are picoamperes, so the default absolute tolerance and gmin (1 pA, 1 pS) are too
-* coarse: with them the operating point at 3 nA lands railed at ss_cold.
-.option abstol=1e-14 gmin=1e-15
 
 * injection: voltage in series from the driver to the load, current into the load side
 vinject sense csaout dc 0 ac 1

@@ -1,5 +1,8 @@
 * Lizard-Ohm noise: output noise 1 to 100 kHz over 10 MOhm at 100 pA DC
 .param idc=100p
+* gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
+* operating point of the drawn core lands railed at ss_cold.
+.option gmin=1e-13
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice
@@ -17,5 +20,10 @@ noise v(out) ipore dec 50 500 200k
 setplot noise1
 set wr_singlescale
 wrdata noise.txt onoise_spectrum
+
+* each device's share over the band, for the breakdown by block
+noise v(out) ipore dec 20 1k 100k 1
+setplot noise4
+print all > noise_devices.txt
 .endc
 .end

@@ -1,5 +1,9 @@
 * Lizard-Ohm offset: input node against VCM, awake with no pore current
 .param idc=0
+.option klu
+* gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
+* operating point of the drawn core lands railed at ss_cold.
+.option gmin=1e-13
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice

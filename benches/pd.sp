@@ -2,6 +2,7 @@
 .param idc=100p t_release=1
 * tight tolerance, as in the wake bench, whose sequencer and wake-up this run shares
 .option reltol=1e-4
+.option klu
 .include fixture.spice
 .include sequencer.spice
 .include ../spice/channel.spice

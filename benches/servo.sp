@@ -1,11 +1,15 @@
 * Lizard-Ohm servo: standing current, range and the output devices' own current at V_GS = 0
 .param idc=0
+.option klu
+* gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
+* operating point of the drawn core lands railed at ss_cold.
+.option gmin=1e-13
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc}
-vpd pd_source 0 0
+vpd pd_source 0 dc 0 pwl(0 0 1u 0 1.002u {vdd})
 rpd pd_source pdin 1k
 vrst rst 0 0
 vboost boost 0 0
@@ -30,24 +34,24 @@ end
 print standing_pa
 
 * range: the pore current that the servo still holds, swept outward from the awake operating point at
-* zero current, so that each point starts from its neighbour's solution
+* zero current, so that each point starts from its neighbour's solution. The sweeps end at 4.2 nA,
+* 40 % past the limit, because past its edge the channel rails and the drawn core's operating points
+* stop converging at ss_cold; a side that holds to the end prints 4.2 nA, a lower bound.
 let offset_mv = (v(xchannel.csaout) - v(vcm)) * 1e3
 print offset_mv
-dc ipore 0 -6n -100p
+dc ipore 0 -4.2n -100p
 let sourcing = v(xchannel.csaout) - v(vcm)
-dc ipore 0 6n 100p
+dc ipore 0 4.2n 100p
 let sinking = v(xchannel.csaout) - v(vcm)
 set wr_singlescale
 wrdata range_source.txt dc1.sourcing
 wrdata range_sink.txt dc2.sinking
 
 * floor: in power-down the mirror gates sit on their rails, so each stack has V_GS = 0. The chip is
-* powered up into power-down from zero (uic), because the operating point in power-down is
-* ill-conditioned at ss_cold, and read 20 us later.
-let vdd_level = dc2.v(vdd)[0]
-alter vpd dc = vdd_level
+* powered down in a transient from the awake operating point, because the operating point in
+* power-down itself is ill-conditioned at ss_cold; PD rises at 1 us and the currents are read at 20 us.
 save @n.xchannel.xsplit.xcore.xservo.xsink_out_0.nsg13_lv_nmos[ids] @n.xchannel.xsplit.xcore.xservo.xsource_out_0.nsg13_lv_pmos[ids]
-tran 100n 20u uic
+tran 100n 20u
 let last = length(time) - 1
 let sink_floor_pa = abs(@n.xchannel.xsplit.xcore.xservo.xsink_out_0.nsg13_lv_nmos[ids][last]) * 1e12
 let source_floor_pa = abs(@n.xchannel.xsplit.xcore.xservo.xsource_out_0.nsg13_lv_pmos[ids][last]) * 1e12

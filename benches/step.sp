@@ -3,6 +3,7 @@
 .param idc=100p t_release=2u
 * tight tolerance: the steps are read as a few millivolts on OUT
 .option reltol=1e-4
+.option klu
 .include fixture.spice
 .include sequencer.spice
 .include ../spice/channel.spice

@@ -2,6 +2,7 @@
 .param ileak=1n t_release=10u
 * tight tolerance: the wake-up error is read at a few hundred microvolts on OUT
 .option reltol=1e-4
+.option klu
 .include fixture.spice
 .include sequencer.spice
 .include ../spice/channel.spice

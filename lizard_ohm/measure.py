@@ -225,3 +225,38 @@ def following_range(current, deviation, limit):
             edge = current[index]
         reach.append(abs(edge))
     return tuple(reach)
+
+
+def device_noise_totals(path):
+    """Each device's integrated output noise from ngspice's noise summary (print all of the totals plot).
+
+    Lines read 'onoise_total_DEVICE = VALUE' in volts rms; a device's own total is the entry whose name
+    no other entry extends, and its parts (flicker, channel, gate and so on) are dropped.
+    """
+    totals = {}
+    for line in _lines(path):
+        name, equals, value = line.strip().partition(" = ")
+        if not equals or not name.startswith("onoise_total_"):
+            continue
+        try:
+            totals.setdefault(name[len("onoise_total_"):], float(value))
+        except ValueError:
+            raise MeasureError(f"{path}: not a number: {line[:60]!r}") from None
+    def parts_of_another(name):
+        cuts = [index for index, char in enumerate(name) if char in "_ "]
+        return any(name[:cut] in totals for cut in cuts)
+
+    own = {name: value for name, value in totals.items() if not parts_of_another(name)}
+    if not own or not all(math.isfinite(value) and value >= 0 for value in own.values()):
+        raise MeasureError(f"{path}: no device totals")
+    return own
+
+
+def noise_by_block(totals, blocks):
+    """RSS of the device totals grouped by the first of blocks' name parts that a device's path holds."""
+    shares = dict.fromkeys(list(blocks.values()) + ["other"], 0.0)
+    for device, value in totals.items():
+        parts = device.lower().replace("_", ".").split(".")
+        block = next((label for key, label in blocks.items() if key in parts), "other")
+        shares[block] += value ** 2
+    return {label: math.sqrt(power) for label, power in shares.items()}

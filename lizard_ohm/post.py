@@ -11,6 +11,11 @@ from lizard_ohm import measure
 Z_T = 10e6            # the specification divides input-referred figures by 10 MOhm
 NOISE_BAND = (1e3, 100e3)
 REFERENCE_HZ = 100e3
+# blocks of the noise breakdown, by the first instance name in this order that a device's path holds;
+# the extracted core's devices are renumbered, so there the core counts as one block
+NOISE_BLOCKS = {"xota": "csa", "xservo": "servo", "xreset": "reset_switch", "xdiff": "differentiator",
+                "xrf": "feedback_resistor", "xbias": "bias", "rpore": "pore", "xmbias": "bias_leg",
+                "rvcm": "vcm_source", "rop": "operating_point_aid", "xcore": "drawn_core"}
 RANGE_LIMIT_V = 0.05
 WAKE_READ = (50e-6, 55e-6)   # read window after the release of PD    # CSAOUT off VCM by this much: the servo no longer holds the pore current
 
@@ -25,7 +30,8 @@ def _folder():
 def noise(folder):
     freq, density = measure.read_table(folder / "noise.txt", 2).T
     rms = measure.noise_rms(freq, density, *NOISE_BAND)
-    return {"in_pa": rms / Z_T * 1e12}
+    shares = measure.noise_by_block(measure.device_noise_totals(folder / "noise_devices.txt"), NOISE_BLOCKS)
+    return {"in_pa": rms / Z_T * 1e12} | {f"{label}_pa": value / Z_T * 1e12 for label, value in shares.items()}
 
 
 def ac(folder):

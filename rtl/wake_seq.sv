@@ -6,8 +6,8 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int RST_CYCLES = 6,
-    parameter int BOOST_CYCLES = 46
+    parameter int RST_CYCLES = 4,
+    parameter int BOOST_CYCLES = 48
 ) (
     input  logic clk,
     input  logic pd,

@@ -171,7 +171,7 @@ Xsplit_p sink_mirror gate_p control VDD sg13_lv_pmos w=8u l=0.13u        $ weak 
 Xreplica_mirror_0 gate_n gate_n VDD VDD sg13_lv_pmos w=37.5u l=0.5u ng=250 $ copy of the source mirror input
 Xreplica_n gate_n gate_n replica VSS sg13_lv_nmos w=4u l=0.13u           $ copy of split_n
 Xreplica_p gate_p gate_p replica VDD sg13_lv_pmos w=8u l=0.13u           $ copy of split_p
-Xquiescent_0 gate_p IBN quiescent_1 VSS sg13_lv_nmos w=2.0u l=1u $ I_q = 20 nA, 1:48 of the bias diode
+Xquiescent_0 gate_p IBN quiescent_1 VSS sg13_lv_nmos w=2.0u l=1u $ I_q = 26 nA, 1:38 of the bias diode
 Xquiescent_1 quiescent_1 IBN quiescent_2 VSS sg13_lv_nmos w=2.0u l=1u
 Xquiescent_2 quiescent_2 IBN quiescent_3 VSS sg13_lv_nmos w=2.0u l=1u
 Xquiescent_3 quiescent_3 IBN quiescent_4 VSS sg13_lv_nmos w=2.0u l=1u
@@ -189,12 +189,7 @@ Xquiescent_14 quiescent_14 IBN quiescent_15 VSS sg13_lv_nmos w=2.0u l=1u
 Xquiescent_15 quiescent_15 IBN quiescent_16 VSS sg13_lv_nmos w=2.0u l=1u
 Xquiescent_16 quiescent_16 IBN quiescent_17 VSS sg13_lv_nmos w=2.0u l=1u
 Xquiescent_17 quiescent_17 IBN quiescent_18 VSS sg13_lv_nmos w=2.0u l=1u
-Xquiescent_18 quiescent_18 IBN quiescent_19 VSS sg13_lv_nmos w=2.0u l=1u
-Xquiescent_19 quiescent_19 IBN quiescent_20 VSS sg13_lv_nmos w=2.0u l=1u
-Xquiescent_20 quiescent_20 IBN quiescent_21 VSS sg13_lv_nmos w=2.0u l=1u
-Xquiescent_21 quiescent_21 IBN quiescent_22 VSS sg13_lv_nmos w=2.0u l=1u
-Xquiescent_22 quiescent_22 IBN quiescent_23 VSS sg13_lv_nmos w=2.0u l=1u
-Xquiescent_23 quiescent_23 IBN footer VSS sg13_lv_nmos w=2.0u l=1u
+Xquiescent_18 quiescent_18 IBN footer VSS sg13_lv_nmos w=2.0u l=1u
 Xgate_p_pd_0 gate_p PDB gate_p_pd_1 VDD sg13_lv_pmos w=0.3u l=0.13u      $ turns split_p off in power-down
 Xgate_p_pd_1 gate_p_pd_1 PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 

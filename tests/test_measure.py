@@ -199,6 +199,46 @@ def test_window_mean_outside_run_fails():
         measure.window_mean(np.linspace(0, 1, 11), np.zeros(11), 0.5, 1.5)
 
 
+# noise by block
+
+SUMMARY = """inoise_total = 4.4e-12
+onoise_total = 5.0e-05
+onoise_total_n.xchannel.xsplit.xcore.xota.xm1b.nsg13_lv_nmos = 3.0e-05
+onoise_total_n.xchannel.xsplit.xcore.xota.xm1b.nsg13_lv_nmos_flicker = 2.9e-05
+onoise_total_n.xchannel.xsplit.xcore.xota.xm1b.nsg13_lv_nmos_idid = 0.5e-05
+onoise_total_n.xchannel.xsplit.xcore.xota.xm3a.nsg13_lv_pmos = 4.0e-05
+onoise_total_n.xchannel.xsplit.xrf.nr1 = 2.0e-05
+onoise_total_n.xchannel.xsplit.xrf.nr1_body thermal noise = 2.0e-05
+onoise_total_rpore = 1.0e-05
+onoise_total_rpore_thermal = 1.0e-05
+"""
+
+
+def test_device_totals_drop_their_parts(tmp_path):
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(SUMMARY)
+    totals = measure.device_noise_totals(path)
+    assert sorted(totals) == ["n.xchannel.xsplit.xcore.xota.xm1b.nsg13_lv_nmos", "n.xchannel.xsplit.xcore.xota.xm3a.nsg13_lv_pmos",
+                              "n.xchannel.xsplit.xrf.nr1", "rpore"]
+
+
+def test_blocks_add_as_powers(tmp_path):
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(SUMMARY)
+    shares = measure.noise_by_block(measure.device_noise_totals(path), {"xota": "csa", "xrf": "feedback", "xservo": "servo"})
+    assert shares["csa"] == pytest.approx(5e-5)
+    assert shares["feedback"] == pytest.approx(2e-5)
+    assert shares["servo"] == 0 and shares["other"] == pytest.approx(1e-5)
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total = 1e-5\n", "onoise_total_rpore = x\n"])
+def test_summary_without_devices_fails(tmp_path, text):
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.device_noise_totals(path)
+
+
 # reading results
 
 def test_row_reads_numbers(tmp_path):
