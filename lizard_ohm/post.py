@@ -84,11 +84,22 @@ def servo(folder):
     return {"range_na": min(below, above) * 1e9, "sink_range_na": above * 1e9, "source_range_na": below * 1e9}
 
 
+def settled_operating_point(folder):
+    """Refuse a run whose operating point came from ngspice's transient fallback, which can land railed."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no such file")
+    if "Transient op started" in log.read_text(errors="replace"):
+        raise measure.MeasureError("the operating point came from ngspice's transient fallback")
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in FIGURES:
         print(f"usage: python3 -m lizard_ohm.post {{{'|'.join(FIGURES)}}}", file=sys.stderr)
         return 2
     try:
+        if argv[1] in OPERATING_POINT_BENCHES:
+            settled_operating_point(_folder())
         figures = FIGURES[argv[1]](_folder())
     except (measure.MeasureError, OSError) as error:
         print(f"Error: {error}")
@@ -99,6 +110,7 @@ def main(argv):
     return 0
 
 
+OPERATING_POINT_BENCHES = ("noise", "ac", "loop", "servo")
 FIGURES = {"noise": noise, "ac": ac, "loop": loop, "wake": wake, "step": step, "servo": servo}
 
 if __name__ == "__main__":

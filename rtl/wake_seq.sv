@@ -6,7 +6,7 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int RST_CYCLES = 4,
+    parameter int RST_CYCLES = 3,
     parameter int BOOST_CYCLES = 48
 ) (
     input  logic clk,

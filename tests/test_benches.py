@@ -21,7 +21,8 @@ def run_post(folder, figure):
 
 def test_pi_loop_margin_through_double_injection(tmp_path):
     shutil.copy(ROOT / "tests/cases/pi_loop.sp", tmp_path)
-    subprocess.run(["ngspice", "-b", "pi_loop.sp"], cwd=tmp_path, capture_output=True, check=True)
+    done = subprocess.run(["ngspice", "-b", "pi_loop.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    (tmp_path / "run.log").write_text(done.stdout + done.stderr)
     code, figures = run_post(tmp_path, "loop")
     assert code == 0
     # (w1/s)(1 + w1/(3s)) crosses where x^4 = x^2 + 1/9 with x = f / 5.5 kHz
@@ -44,10 +45,26 @@ def write_sweep(path, current, deviation):
     path.write_text("".join(f"{i:.6e} {d:.6e}\n" for i, d in zip(current, deviation)))
 
 
+def test_loop_refuses_a_transient_operating_point(tmp_path):
+    shutil.copy(ROOT / "tests/cases/pi_loop.sp", tmp_path)
+    done = subprocess.run(["ngspice", "-b", "pi_loop.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    (tmp_path / "run.log").write_text(done.stdout + "Note: Transient op started\n")
+    code, figures = run_post(tmp_path, "loop")
+    assert code != 0 and not figures
+
+
+def test_loop_refuses_a_run_without_its_log(tmp_path):
+    shutil.copy(ROOT / "tests/cases/pi_loop.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "pi_loop.sp"], cwd=tmp_path, capture_output=True, check=True)
+    code, figures = run_post(tmp_path, "loop")
+    assert code != 0 and not figures
+
+
 def test_servo_range_joins_the_two_sweeps(tmp_path):
     current = np.linspace(0, 6e-9, 61)
     write_sweep(tmp_path / "range_source.txt", -current, np.where(current > 3.4e-9, (current - 3.4e-9) * 1e8, 1e-3))
     write_sweep(tmp_path / "range_sink.txt", current, np.where(current > 4.6e-9, -(current - 4.6e-9) * 1e8, -1e-3))
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     code, figures = run_post(tmp_path, "servo")
     assert code == 0
     assert float(figures["source_range_na"]) == pytest.approx(3.9, abs=0.01)
