@@ -102,7 +102,7 @@ Each was checked against the first cut with the shortest run that shows it.
    * - R2-1
      - The proportional and integral branches carry their own mirror errors, so when BOOST falls the proportional branch's standing current steps and the slow loop cannot remove it by the read. Passing would need the branches matched to about 0.3 %.
      - high
-     - Holds, and shows even without mismatch: at typical BOOST's fall steps the current at IN by 130 to 190 pA at +1 nA (wake bench, schematic, signoff run at commit cf37181). Still open. Most of the step comes from the splitter's input node moving with the quiescent current against uncascoded sources. A resistor in series with C_s, fed by the one integral branch, would be bumpless by construction, but at a 6 pF C_s it needs about 9 MOhm of rhigh, whose noise reaches IN at about 1 pA rms, so it was not taken in this first cut.
+     - Holds, and shows even without mismatch: at typical BOOST's fall steps the current at IN by 130 to 190 pA at +1 nA (wake bench, schematic, signoff run at commit cf37181). Still open. Most of the step comes from the splitter's input node moving with the quiescent current against uncascoded sources. A resistor in series with C_s, fed by the one integral branch, would be bumpless by construction, but at a 6 pF C_s it needs about 9 MOhm of rhigh, whose noise reaches IN at about 1 pA rms, so it was not taken in this first cut. The rebuilt servo answers it (DR-14).
      - wakeup and wakeup_mismatch at +-1 nA
    * - R2-2
      - Injecting at one of the servo's two outputs leaves the other path closed and reads 54 deg where the loop has 33 deg.
@@ -112,10 +112,62 @@ Each was checked against the first cut with the shortest run that shows it.
    * - R2-3
      - No bench simulates the extracted core, so 0.3 pF of layout wiring at IN could push the noise over its limit unseen.
      - high
-     - Not built yet. When csa_core is drawn it gets a configuration of kind analog, and ac, noise, loop_csa and loop_servo run on the channel with the extracted core at every corner.
-     - pending (drawn_core, extracted_core_benches)
+     - csa_core is drawn (``layout/csa_core.py``) with its configuration of kind analog, and every channel bench runs on the extracted core.
+     - pm_csa_drawn; every row of the channel
    * - R2-4
      - Powering up with PD low can start the counter at or past 40, so READY is high while C_s was never parked and IN never reset.
      - medium
      - PD is the sequencer's only reset, and the port table now states that PD must be held high until VDD, IBIAS and CLK are valid.
      - port table in the README; the sequencer's reset test is pending
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and rerun at tt, ss_hot and ff_hot, and the revised gear shift was then read by hand.
+The servo was rebuilt on the revised plan, and each case below names the row or run that now covers it.
+Figures come from the sign-off run named in the README unless a case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - Switching the integral pair's tail by K squared moves every diode node of the branch by about 0.16 to 0.20 V, and the NMOS flip mirror's node charge lands on C_s as 5 to 49 pA at IN.
+     - high
+     - No tail is switched. A fixed integral pair at G_i always feeds C_s, and a second pair at (K squared - 1) G_i runs in both gears while BOOST steers its output between C_s and VCM; R_b in series with C_s is shorted in the normal gear. Both pairs keep their currents at the shift, so no node that holds charge moves.
+     - wakeup and wakeup_mismatch at +-1 nA; the wake bench prints the step at BOOST's fall (boost_step_pa)
+   * - DR-15
+     - At 1/K squared of its boosted density the integral branch runs under the V_GS = 0 floor of long NMOS at ff_hot.
+     - high
+     - Each integral pair runs at one density in both gears. The fixed pair's NMOS (0.57 um by 36 um) run at about 70 nA per square, several times the floor of long NMOS at ff_hot, and its tail comes from a reference of its own whose ratio holds over corners (3.3 to 5.1 nA).
+     - highpass, pm_servo and wakeup at ff_hot; servo bench at ff_hot
+   * - DR-16
+     - The first cut's step at BOOST's fall did not scale with the leakage, so the wake-up failed at small leakages too.
+     - high
+     - The shift is bumpless by construction (DR-14). ``make wake-sweep`` runs the wake bench at -1, -0.3, 0, +0.3 and +1 nA at tt and ff_hot outside CI, and its figures are in ``doc/wake_sweep.rst``.
+     - wakeup at +-1 nA in CI; ``make wake-sweep``
+   * - DR-17
+     - A 10 mV step on VDD puts about 1 nA into IN at tt.
+     - medium
+     - Open. Supply rejection is not a row of the specification; its bench and fix come after the specification is built.
+     - nothing yet
+   * - DR-18
+     - The servo held CSAOUT about 46 mV below VCM at ff_hot with no pore current.
+     - medium
+     - Two causes. The first cut's integral copies ran under the leakage floor at ff_hot (DR-15), and the fixed pair's uncascoded copies sat at other V_DS than their diodes, which alone held CSAOUT 5 to 10 mV low. Every integral copy is now cascoded; what is left is under 5 mV at ff_hot and under 1 mV elsewhere. The servo bench prints CSAOUT - VCM at zero current (offset_mv) beside the range.
+     - servo_range at every corner; offset_mv in the servo bench
+   * - DR-19
+     - The boosted loop's error is twice its current at the start and decays at about K w1 / 2, and w1 is slowest at ff_hot.
+     - medium
+     - In this servo w1 is slowest at ss_hot and ss_cold, not at ff_hot. K is about 10 (K squared about 100), RST ends after 3 cycles and BOOST after 48, which leaves 45 us of boosted settling before BOOST falls 49.5 us after the release, and the wake bench prints the boosted loop's residual just before BOOST's fall (boost_residual_pa).
+     - wakeup at every corner
+   * - DR-20
+     - The first cut had 30 deg with BOOST high at balance at ss_cold.
+     - medium
+     - I_q no longer changes with BOOST. What set the first cut's margin at balance was the attenuator's output stacks: 26 and 52 series minimum devices at about 10 pA, whose internal nodes put a pole near 25 kHz, under the boosted crossing. The stacks are now 8 NMOS of 0.15 um and 4 PMOS of 0.15 um by 0.5 um, with the same V_GS = 0 floor, and I_q is 26 nA.
+     - pm_servo at idc 0, 100 pA and +-3 nA with boost 0 and 1, every corner

@@ -36,7 +36,9 @@ Attempt 1 cascoded those PMOS sources and their partners from a bias made inside
 In a scratch copy at typical it brought the wake error to 72 pA at +1 nA and 10 pA at -1 nA.
 Its operating point at 100 pA first seemed to land in a wrong state, which was the tolerance failure described below, and with that mended the change was kept.
 The rest of the step comes from the integral branch's own offset through the cascode at C_s (about 33 pA at IN) and from the boosted loop not having settled when BOOST falls.
-The wakeup rows stay on the pending list.
+
+Attempt 2 rebuilt the servo so that BOOST changes nothing that carries a static current at balance: a proportional pair, a fixed integral pair on C_s, and a second integral pair whose output BOOST steers between C_s and VCM, with R_b in series with C_s.
+The step at BOOST's fall dropped to a few pA at tt, and the figures of the sign-off run are in the README.
 
 Operating point of the awake channel at the slow corners
 --------------------------------------------------------
@@ -55,3 +57,80 @@ Gate current of the CSA's input pair
 The CSA's input pair (250 um by 0.65 um each, 2.2 nm oxide) draws 26 pA out of IN at tt and 68 pA at ff_hot by gate tunnelling, against 5 pA in the input-node budget.
 The servo serves it as it serves a pore current, so the servo bench prints it as net_pa beside the standing current, and its shot noise is inside the noise row's figure.
 A smaller gate would cut it but would take C_gs below the 0.4 pF that the pair is sized to against the pore, so it is left for the noise and range work at the corners.
+
+Gate current of the CSA's input pair, revisited
+-----------------------------------------------
+
+With the filtered tail in place the pair was resized from 250 um by 0.65 um to 350 um by 0.4 um, which runs it deeper in weak inversion: C_gs falls to about 0.19 pF and the gate current out of IN to 15 pA at tt and 32 pA at ff_hot, while the 1/f noise, which follows the gate area, stays.
+A pair with less area at the old length was worse (4.02 pA at ss_hot), in the scratch runs on the schematic that chose the size.
+
+Bias noise through the CSA's common source
+------------------------------------------
+
+A per-device breakdown of the first cut's noise at ss_hot put about 2.7 pA of the 4.78 pA in the bias chain, the bench's bias leg included.
+The tail current's noise moves the pair's common source by its relative size times n U_T, and that couples into IN through C_gs and C_gd of the IN-side device.
+The tail's gate is now fed through a weak-inversion pseudo-resistor (16 to 34 MOhm over corners) onto 3 pF, and RST shorts the resistor so that the tail settles in the reset window.
+A triode resistor would have needed about 2.7 mm of channel, and a device at V_GS = 0 spanned 56 MOhm to 900 GOhm over corners, so neither was used.
+The first pseudo-resistor came out at 10 MOhm rather than 27 MOhm, because its 20 um channel has a threshold 45 mV below that of the 2 um replica that biases it; the replica was widened threefold.
+
+Attenuator pole at balance
+--------------------------
+
+With I_q held in boost, the first cut's output stacks (26 series NMOS of 0.3 um and 52 series PMOS of 0.15 um) left the boosted loop 7 to 21 deg of margin at balance in the first scratch runs of the new servo.
+At about 10 pA the stacks' internal nodes put a pole near 25 kHz between the mirror gate and IN, under the boosted crossing near 60 kHz; the junction area of those nodes was not the cause, since shrinking it changed nothing.
+The stacks are now 8 NMOS of 0.15 um and 4 PMOS of 0.15 um by 0.5 um, whose V_GS = 0 floor is the same, and their diodes were scaled to keep N near 1000.
+
+Ratios of narrow stacks over corners
+------------------------------------
+
+I_q came from a stack of six 0.5 um NMOS under the 2 um fingers of the bias diode, and varied from 11 nA at ss_cold to 27 nA at ff_hot; the fixed integral pair's tail, a stack of 0.3 um devices, varied six times over corners, so the normal loop's zero moved from 0.15 to 0.6 of w1.
+Both now come from stacks of 2 um units, as wide as the diode's fingers: I_q holds within 16 to 20 nA, and the tail's ratio to the proportional tail within 8 %.
+
+Headroom of the integral copies at ss_cold
+------------------------------------------
+
+The copies of the integral pairs were cascoded to remove their systematic offset, first with stacked diodes on both sides.
+At ss_cold two stacked diodes of long NMOS at 2 nA need about 0.55 V, so with the hold node 0.1 V under VCM the fixed pair's sink starved, its sink copy carried 12 pA of its 1.7 nA, and the wake error at -1 nA rose to 26 pA.
+The PMOS cascodes shared the bias of the copies into the splitter and left the hold node only 0.1 V above VCM.
+Each integral branch now has its own low-voltage cascode gates, 0.1 V beyond the cascodes' own V_GS, from a diode at 18 times the cascode's current density.
+The transconductor's tails were raised from 2.4 to 3 uA at the same time, because at ss_cold its output range, not the hold node, limited the servo to 3.6 nA.
+
+Power-down operating point at ss_cold
+-------------------------------------
+
+With the new servo the transient benches stopped at ss_cold with every node voltage not a number: the operating point of the channel in power-down, where most nodes hang on leakage, did not converge, and its transient fallback failed too.
+The transients now ramp the supplies, VCM and the bias reference from zero in their first microsecond with PD held high, so each run starts from the power-down state that the chip reaches itself.
+The servo bench reads the output stacks' floor in a transient that powers the awake channel down, for the same reason.
+
+C_s parked too slowly
+---------------------
+
+Once the runs started from zero, C_s was still 0.33 V under VCM when PD fell at ss_cold, and the boosted loop spent its time charging it.
+The park switches held the hold node, so C_s charged through R_b (8 us), and at ss_cold the NMOS park switch has under 0.5 V of drive at VCM.
+The switches now hold C_s itself, and the PMOS is 2 um wide; C_s is parked within 2 us of a cold power-up.
+
+Event times read at the start of a run
+--------------------------------------
+
+After the power-up ramp the wake bench read RST's and BOOST's fall at t = 0: the sequencer's outputs start unknown, which the bridge drives to mid-rail, and the measures' threshold was an expression of the node vdd, which is zero at t = 0.
+The threshold is now half of the final supply, and RST's and BOOST's falls are searched after the release of PD.
+
+Extracted core fifteen times slower
+-----------------------------------
+
+Magic extracts each finger as a transistor of its own, so the drawn core held 1874 transistors against the schematic's 230, and one wake run took 9 minutes instead of 35 s.
+``python3 -m lizard_ohm.extraction`` merges the fingers that share their nets, model and length into one transistor with ng fingers, keeps every capacitor and resistor, and names each transistor as in the schematic where its nets match exactly one, so device probes read the same device in both views.
+The merged netlist takes 18 s for the same run, and signoff matches it against the schematic before it simulates it.
+
+Operating points of the extracted core
+--------------------------------------
+
+On the extracted core the operating points at ss_cold landed railed (CSAOUT at 44 mV, IN 0.13 V above VCM) or did not converge, and Sparse took 5 minutes for one.
+The benches now use KLU (except .noise, which KLU breaks), a gmin of 0.1 pS, and a second noiseless 10 GOhm aid across C_int, so that neither integrator lacks a DC path.
+The servo bench's range sweeps end at 4.2 nA, because past the edge of the range the drawn core's points stop converging at ss_cold.
+
+Layout
+------
+
+The script's first cuts met these design rules: via and contact cuts snapped edge by edge came out 0.195 um and 0.165 um wide (V1.a, CntB), so cuts are snapped by their centre; short pads, straps and gate bars broke the minimum areas of Metal1 to Metal3; 0.15 um devices leave too little Metal1 for a via's end cap; PMOS rows more than 20 um from an N-well tie broke LU.a; and rhigh segments of unequal length under one SalBlock broke Sal.e and Rhi.d.
+A spine placed outside the span of its pieces stretched one gate bar into another's, so spines now prefer a slot inside that span.

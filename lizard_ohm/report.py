@@ -21,8 +21,10 @@ def main(argv):
     if BEGIN not in text or END not in text:
         print("Error: README.md has no result markers", file=sys.stderr)
         return 1
-    caption = (f"Figures from `signoff run signoff/lizard_ohm.toml` {argv[1]}, all from the schematic "
-               "(transistors with junction areas and estimated wire loads); nothing here is from an extracted layout or the model.")
+    caption = (f"Figures from `signoff run signoff/lizard_ohm.toml` {argv[1]}. The drawn core (CSA, servo, C_int and reset switch) "
+               "is simulated from its extracted layout (capacitance only, fingers merged), and the differentiator and the bias from "
+               "their schematics with junction areas and estimated wire loads; signoff's status words say 'schematic' because "
+               "those two blocks are not drawn. Nothing here is from the model.")
     body = f"{BEGIN}\n{caption}\n\n{table.read_text().strip()}\n{END}"
     readme.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: body, text, flags=re.S))
     return 0
