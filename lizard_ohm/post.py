@@ -12,12 +12,12 @@ Z_T = 10e6            # the specification divides input-referred figures by 10 M
 NOISE_BAND = (1e3, 100e3)
 REFERENCE_HZ = 100e3
 # blocks of the noise breakdown, by the first instance name in this order that a device's path holds;
-# the extracted core's devices are renumbered, so there the core counts as one block
+# the extracted core's transistors carry their schematic paths, and those that matched none count as drawn_core
 NOISE_BLOCKS = {"xota": "csa", "xservo": "servo", "xreset": "reset_switch", "xdiff": "differentiator",
                 "xrf": "feedback_resistor", "xbias": "bias", "rpore": "pore", "xmbias": "bias_leg",
                 "rvcm": "vcm_source", "rop": "operating_point_aid", "xcore": "drawn_core"}
-RANGE_LIMIT_V = 0.05
-WAKE_READ = (50e-6, 55e-6)   # read window after the release of PD    # CSAOUT off VCM by this much: the servo no longer holds the pore current
+RANGE_LIMIT_V = 0.05        # CSAOUT off VCM by this much: the servo no longer holds the pore current
+WAKE_READ = (50e-6, 55e-6)   # read window after the release of PD
 
 
 def _folder():

@@ -139,7 +139,7 @@ make test                                                   # the measurement te
 `make all` builds the sequencer, draws the core (`make layout`) and merges its extraction (`make extract`); `make signoff` then runs every bench at every corner, as CI does with `.ci/run` for both configurations in `signoff/`.
 `make crossings` and `make wake-sweep` run outside CI.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
-The sign-off run of `signoff/lizard_ohm.toml` at commit 280d71b took 8.9 minutes on 8 cores and 65 minutes of CPU time.
+The sign-off run of `signoff/lizard_ohm.toml` at commit 280d71b took 8.9 minutes on 8 cores and 65 minutes of CPU time, and `.ci/run` on a clean clone at commit cdae579, with both configurations, took 515 s of wall time and 60 minutes of CPU time, ending in SIGNOFF PASS for csa_core and SIGNOFF OPEN for the channel with the same figures.
 
 ## Layout of the repository
 
