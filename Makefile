@@ -13,7 +13,7 @@ all: rtl extract
 
 rtl: build/rtl/wake_seq.vvp
 
-build/rtl/wake_seq.vvp: rtl/wake_seq_pins.sv rtl/wake_seq.sv
+build/rtl/wake_seq.vvp: rtl/wake_seq_pins.sv rtl/wake_seq.sv rtl/clock_gate.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
