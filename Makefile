@@ -7,7 +7,7 @@ CROSSING_BENCHES := loop_csa loop_diff servo pd ac wake
 LEAKAGES := -1n,-0.3n,0,0.3n,1n
 CORE_SCHEMATICS := spice/csa_core.spice spice/csa_ota.spice spice/servo.spice spice/reset_switch.spice
 
-.PHONY: all rtl layout extract test tt signoff crossings wake-sweep clean
+.PHONY: all rtl layout extract test seq tt signoff crossings wake-sweep clean
 
 all: rtl extract
 
@@ -30,6 +30,12 @@ build/extracted/csa_core_merged.spice: build/layout/csa_core.gds lizard_ohm/extr
 
 test:
 	python3 -m pytest -q tests
+
+# sequencer testbench and reset test; any failure that they count stops make
+seq:
+	mkdir -p build/rtl
+	for bench in wake_seq_tb wake_seq_reset_tb; do \
+	    SIGNOFF_DIR=build/rtl tests/rtl/run $$bench && grep -qx 'failures = 0' build/rtl/$$bench.log || exit 1; done
 
 tt: all
 	for bench in $(TT_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done

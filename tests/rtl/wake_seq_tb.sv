@@ -1,0 +1,350 @@
+// Self-checking testbench of the wake-up sequencer, run at the 100 MHz sign-off clock and at the 1 MHz bench clock.
+// We sample the outputs and the gated clock 1 ps after every clock edge and compare them with the levels that the
+// count of edges since PD's fall calls for, so every count is checked on both sides of its edge.
+// At 1 MHz a reduced model of the servo reads the channel's error 50 us after the release, for the sequencer and for
+// copies of it with wrong counts, which the model must reject.
+`timescale 1ns / 1ps
+
+// Servo error after a wake-up, input-referred
+module channel_model (
+    input logic rst,
+    input logic boost
+);
+
+    // We take the envelope 2 I exp(-K w1 t / 2) of the boosted loop for 1 nA of leakage, at the slowest corner's
+    // K w1 of 3.1e5 rad/s, and a time constant of 2 / w1 (about 60 us) in the normal gear. The error is held at its
+    // reset value while RST is high, because the servo's integrator is frozen then.
+    localparam real ENVELOPE_PA = 2000.0;
+    localparam real BOOSTED_NS = 6450.0;
+    localparam real NORMAL_NS = 60000.0;
+
+    realtime rst_fall = -1.0;
+    realtime boost_fall = -1.0;
+
+    always @(posedge rst) begin
+        rst_fall = -1.0;
+        boost_fall = -1.0;
+    end
+
+    always @(negedge rst) rst_fall = $realtime;
+
+    always @(negedge boost) boost_fall = $realtime;
+
+    function automatic real error_pa(input realtime now);
+        realtime boosted_until;
+        if (rst !== 1'b0 || rst_fall < 0) return ENVELOPE_PA;
+        boosted_until = boost === 1'b0 && boost_fall >= 0 ? boost_fall : now;
+        return ENVELOPE_PA * $exp(-(boosted_until - rst_fall) / BOOSTED_NS - (now - boosted_until) / NORMAL_NS);
+    endfunction
+
+endmodule
+
+
+module wake_seq_tb;
+
+    localparam int SYNC_EDGES = 2;
+    localparam int RST_CYCLES = 3;
+    localparam int BOOST_CYCLES = 48;
+    localparam realtime READ_NS = 50000.0;
+    localparam real BUDGET_PA = 20.0;
+    localparam realtime WATCHDOG_NS = 2.0e6;
+
+    logic clk = 1'b0;
+    logic pd = 1'b1;
+    logic rst, boost, ready;
+    realtime period = 10.0;
+    bit clock_running = 1'b1;
+    bit armed = 1'b0;
+    int failures = 0;
+
+    // sequencer under test, with its own counts
+    wake_seq sequencer (
+        .clk(clk),
+        .pd(pd),
+        .rst(rst),
+        .boost(boost),
+        .ready(ready)
+    );
+
+    // copies with wrong counts, for the channel model alone
+    logic [2:0] late_ready, short_boost, long_reset;
+    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES + 1)) late_ready_sequencer (
+        .clk(clk), .pd(pd), .rst(late_ready[0]), .boost(late_ready[1]), .ready(late_ready[2]));
+    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(12)) short_boost_sequencer (
+        .clk(clk), .pd(pd), .rst(short_boost[0]), .boost(short_boost[1]), .ready(short_boost[2]));
+    wake_seq #(.RST_CYCLES(30), .BOOST_CYCLES(BOOST_CYCLES)) long_reset_sequencer (
+        .clk(clk), .pd(pd), .rst(long_reset[0]), .boost(long_reset[1]), .ready(long_reset[2]));
+
+    channel_model channel (.rst(rst), .boost(boost));
+    channel_model late_ready_channel (.rst(late_ready[0]), .boost(late_ready[1]));
+    channel_model short_boost_channel (.rst(short_boost[0]), .boost(short_boost[1]));
+    channel_model long_reset_channel (.rst(long_reset[0]), .boost(long_reset[1]));
+
+    // clock, which stops at its present level while clock_running is low
+    initial forever begin
+        wait (clock_running);
+        #(period / 2);
+        if (clock_running) clk = !clk;
+    end
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL at %0.3f ns: %s", $realtime, message);
+    endtask
+
+    // edges since PD's last fall
+    int edges = 0;
+    realtime clk_change = 0.0, pd_rise = 0.0;
+
+    always @(posedge clk) if (!pd) edges++;
+    always @(clk) clk_change = $realtime;
+    always @(pd) edges = 0;
+    always @(posedge pd) pd_rise = $realtime;
+
+    // changes of the outputs and of the gated clock between samples
+    function automatic string name_of(input int index);
+        case (index)
+            0: return "RST";
+            1: return "BOOST";
+            2: return "READY";
+            default: return "the gated clock";
+        endcase
+    endfunction
+
+    wire [3:0] watched = {sequencer.gated_clk, ready, boost, rst};
+    int toggles[4] = '{0, 0, 0, 0};
+    realtime changed[4];
+
+    for (genvar i = 0; i < 4; i++) begin : watch
+        always @(watched[i]) begin
+            toggles[i]++;
+            changed[i] = $realtime;
+        end
+    end
+
+    // what one wake-up did, counted in edges since PD's fall
+    int first_pulse, pulses, rst_fall, boost_fall, ready_rise;
+    bit pulse_expected = 1'b0;
+
+    always @(negedge pd) begin
+        first_pulse = -1;
+        pulses = 0;
+        rst_fall = -1;
+        boost_fall = -1;
+        ready_rise = -1;
+    end
+
+    task automatic sample(input bit at_rise);
+        logic [3:0] expected;
+        if (at_rise) pulse_expected = !pd && edges > SYNC_EDGES && edges <= SYNC_EDGES + BOOST_CYCLES;
+        expected[0] = pd || edges < SYNC_EDGES + RST_CYCLES;
+        expected[1] = pd || edges < SYNC_EDGES + BOOST_CYCLES;
+        expected[2] = !expected[1];
+        expected[3] = clk && pulse_expected;
+
+        for (int i = 0; i < 4; i++) begin
+            if (watched[i] !== expected[i])
+                fail($sformatf("%s is %b, %0d clock edges after PD's fall with PD %b, and should be %b",
+                               name_of(i), watched[i], edges, pd, expected[i]));
+            if (toggles[i] > 1)
+                fail($sformatf("%s changed %0d times between two samples", name_of(i), toggles[i]));
+            else if (toggles[i] == 1 && i == 3 && changed[i] != clk_change)
+                fail($sformatf("the gated clock changed at %0.3f ns, between clock edges", changed[i]));
+            else if (toggles[i] == 1 && i < 3 && changed[i] != pd_rise && !(at_rise && changed[i] == clk_change))
+                fail($sformatf("%s changed at %0.3f ns, neither on a rising clock edge nor at PD's rise",
+                               name_of(i), changed[i]));
+        end
+
+        if (at_rise && !pd) begin
+            if (toggles[3] == 1 && watched[3] === 1'b1) begin
+                pulses++;
+                if (first_pulse < 0) first_pulse = edges;
+            end
+            if (toggles[0] == 1 && rst === 1'b0) rst_fall = edges;
+            if (toggles[1] == 1 && boost === 1'b0) boost_fall = edges;
+            if (toggles[2] == 1 && ready === 1'b1) ready_rise = edges;
+        end
+        toggles = '{0, 0, 0, 0};
+    endtask
+
+    always @(clk) if (armed) begin
+        #0.001;
+        sample(clk);
+    end
+
+    always @(posedge ready) if (armed && pd) fail("READY rose while PD is high");
+
+    // PD sets the outputs at once, whatever the clock does
+    always @(posedge pd) if (armed) begin
+        #0.001;
+        if ({rst, boost, ready} !== 3'b110)
+            fail($sformatf("RST, BOOST and READY are %b just after PD's rise", {rst, boost, ready}));
+    end
+
+    // counts of the last whole wake-up; the synchroniser's release is the edge before the first gated pulse
+    task automatic check_counts();
+        int release_edge = first_pulse - 1;
+        if (first_pulse < 0) begin
+            fail("no gated clock pulse since PD's fall");
+            return;
+        end
+        if (release_edge != SYNC_EDGES)
+            fail($sformatf("the synchroniser released the counter %0d edges after PD's fall, not %0d",
+                           release_edge, SYNC_EDGES));
+        if (rst_fall - release_edge != RST_CYCLES)
+            fail($sformatf("RST was high for %0d cycles after the release, not %0d", rst_fall - release_edge, RST_CYCLES));
+        if (boost_fall - release_edge != BOOST_CYCLES)
+            fail($sformatf("BOOST was high for %0d cycles after the release, not %0d",
+                           boost_fall - release_edge, BOOST_CYCLES));
+        if (ready_rise != boost_fall)
+            fail($sformatf("READY rose on edge %0d and BOOST fell on edge %0d", ready_rise, boost_fall));
+        if (pulses != BOOST_CYCLES)
+            fail($sformatf("%0d gated clock pulses in the wake-up, not %0d", pulses, BOOST_CYCLES));
+    endtask
+
+    // read 50 us after PD's fall: READY high and the error within budget, for the right counts only
+    task automatic read_channel();
+        if (!ready || channel.error_pa($realtime) > BUDGET_PA)
+            fail($sformatf("channel read with READY %b and an error of %0.1f pA, over %0.1f pA",
+                           ready, channel.error_pa($realtime), BUDGET_PA));
+        if (late_ready[2] === 1'b1 && late_ready_channel.error_pa($realtime) <= BUDGET_PA)
+            fail("the channel model accepts BOOST one cycle longer");
+        if (short_boost[2] === 1'b1 && short_boost_channel.error_pa($realtime) <= BUDGET_PA)
+            fail("the channel model accepts BOOST 12 cycles long");
+        if (long_reset[2] === 1'b1 && long_reset_channel.error_pa($realtime) <= BUDGET_PA)
+            fail("the channel model accepts RST 30 cycles long");
+    endtask
+
+    // stimulus helpers, PD moving at a fraction of the period after a rising edge
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    task automatic set_pd(input logic level, input real phase);
+        @(posedge clk);
+        #(phase * period);
+        pd = level;
+    endtask
+
+    task automatic pulse_pd(input logic level, input real phase, input real width);
+        @(posedge clk);
+        #(phase * period);
+        pd = level;
+        #(width * period);
+        pd = !level;
+    endtask
+
+    task automatic wake_up(input real phase);
+        set_pd(1'b0, phase);
+        fork
+            cycles(SYNC_EDGES + BOOST_CYCLES + 4);
+            if (period >= 1000.0) begin
+                #(READ_NS);
+                read_channel();
+            end
+        join
+        check_counts();
+    endtask
+
+    task automatic stop_clock(input logic level);
+        if (level) @(posedge clk);
+        else @(negedge clk);
+        clock_running = 1'b0;
+        #(10 * period);
+        sample(1'b0);
+        clock_running = 1'b1;
+    endtask
+
+    // scenarios
+    real phases[5] = '{0.25, 0.75, 0.02, 0.98, 0.55};
+
+    task automatic scenarios();
+        // PD held high
+        cycles(20);
+
+        // release at several phases, then power-down
+        foreach (phases[i]) begin
+            wake_up(phases[i]);
+            set_pd(1'b1, 0.3);
+            cycles(5);
+        end
+
+        // released for exactly one cycle, then for two
+        pulse_pd(1'b0, 0.6, 1.0);
+        cycles(5);
+        pulse_pd(1'b0, 0.6, 2.0);
+        cycles(5);
+
+        // PD again during RST, at the count of 2 in the high and the low phase, then a whole wake-up
+        set_pd(1'b0, 0.25);
+        cycles(SYNC_EDGES + 1);
+        set_pd(1'b1, 0.25);
+        cycles(3);
+        set_pd(1'b0, 0.75);
+        cycles(SYNC_EDGES + 1);
+        set_pd(1'b1, 0.75);
+        cycles(3);
+        wake_up(0.25);
+        set_pd(1'b1, 0.25);
+        cycles(3);
+
+        // PD again during BOOST, at the count of 21
+        set_pd(1'b0, 0.25);
+        cycles(SYNC_EDGES + 20);
+        set_pd(1'b1, 0.45);
+        cycles(3);
+
+        // glitches while PD is high: in the high phase, in the low phase, across a rising edge
+        pulse_pd(1'b0, 0.1, 0.3);
+        pulse_pd(1'b0, 0.6, 0.3);
+        pulse_pd(1'b0, 0.8, 0.4);
+        cycles(3);
+
+        // glitches while PD is low: in RST, in BOOST, across an edge, after READY; each restarts the wake-up
+        set_pd(1'b0, 0.25);
+        cycles(SYNC_EDGES + 1);
+        pulse_pd(1'b1, 0.1, 0.3);
+        cycles(SYNC_EDGES + 10);
+        pulse_pd(1'b1, 0.6, 0.3);
+        cycles(SYNC_EDGES + 30);
+        pulse_pd(1'b1, 0.8, 0.4);
+        cycles(SYNC_EDGES + BOOST_CYCLES + 4);
+        check_counts();
+        pulse_pd(1'b1, 0.6, 0.2);
+        cycles(SYNC_EDGES + BOOST_CYCLES + 4);
+        check_counts();
+        set_pd(1'b1, 0.25);
+        cycles(3);
+
+        // clock stopped in power-down, low and high, then a whole wake-up
+        stop_clock(1'b0);
+        stop_clock(1'b1);
+        cycles(3);
+        wake_up(0.25);
+        set_pd(1'b1, 0.25);
+        cycles(3);
+    endtask
+
+    initial begin
+        cycles(3);
+        armed = 1'b1;
+        toggles = '{0, 0, 0, 0};
+        scenarios();
+
+        @(negedge clk);
+        clock_running = 1'b0;
+        period = 1000.0;
+        #1000;
+        clock_running = 1'b1;
+        scenarios();
+
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+    initial begin
+        #(WATCHDOG_NS);
+        $fatal(1, "watchdog: the bench ran past %0.0f ns of simulated time", WATCHDOG_NS);
+    end
+
+endmodule
