@@ -4,6 +4,13 @@
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13
+* 1 pS from every node to ground at the ends of the current range: at ss_cold with +-3 nA and at ff_hot
+* with -3 nA the drawn core's operating point otherwise fails every stepping and its transient fallback,
+* while at 0 and 100 pA at ff_hot the same shunt makes it fail. It moved the margin at ss_cold and
+* 100 pA by 0.35 deg with BOOST low and 0.01 deg with it high; the pore model's own 100 pS at IN is a
+* hundred times more.
+* ngspice applies an .option inside .if whatever the condition, so an expression chooses here.
+.option rshunt={abs(idc) > 1n ? 1e12 : 1e30}
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice

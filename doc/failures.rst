@@ -129,6 +129,17 @@ On the extracted core the operating points at ss_cold landed railed (CSAOUT at 4
 The benches now use KLU (except .noise, which KLU breaks), a gmin of 0.1 pS, and a second noiseless 10 GOhm aid across C_int, so that neither integrator lacks a DC path.
 The servo bench's range sweeps end at 4.2 nA, because past the edge of the range the drawn core's points stop converging at ss_cold.
 
+Servo loop's operating point at the ends of the current range
+-------------------------------------------------------------
+
+In the sign-off run at commit 280d71b the servo loop bench gave no margin in 4 of its 32 conditions: at ss_cold with +-3 nA and BOOST low, at ss_cold with +3 nA and BOOST high, and at ff_hot with -3 nA and BOOST low.
+Each time the drawn core's operating point failed gmin and source stepping and came from ngspice's transient fallback, which the post refuses because it lands railed (read in one such run, the loop crossed at 75 Hz).
+KLU, a gmin of 0.1 pS, aids on C_s and C_int, a staircase of operating points and node sets had been tried before.
+These were tried next on the failing decks, one run each: a finer dynamic gmin step (gminfactor = 3), more iterations and steps (itl1, gminsteps and srcsteps of 200 to 1000), the sparse solver in place of KLU (its source stepping had not ended after 20 minutes), a DC sweep of the pore current up to the condition ahead of the AC (ngspice starts the AC's operating point afresh), and a shunt from every node to ground (rshunt) of 0.1, 0.33, 1 and 10 pS.
+Only the shunts helped, and none at every condition: 1 pS solved every +-3 nA case at every corner, but made the operating points at 0 and 100 pA at ff_hot with BOOST low fail, and 0.1 and 0.33 pS left others failing.
+At ss_cold and +3 nA, 10 pS read 9 deg less than 1 pS; at ss_cold and 100 pA, where the point converges without a shunt, 1 pS moved the margin by 0.35 deg with BOOST low and 0.01 deg with BOOST high.
+The loop bench now adds the 1 pS shunt only at the ends of the range (more than 1 nA either way), where every case then converged. An .option inside .if is applied whatever the condition in ngspice 45, so the shunt is an expression of the pore current.
+
 Layout
 ------
 

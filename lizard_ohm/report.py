@@ -1,32 +1,73 @@
-"""Copy the results table of a signoff run into README.md, between its result markers."""
+"""Copy the results table of a signoff run, with the view of each row, into README.md and the datasheet."""
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 BEGIN = "<!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->"
 END = "<!-- end of results -->"
+LIMITS = Path("signoff/lizard_ohm.limits.toml")
+TABLE = Path("build/signoff/lizard_ohm/spec/table.md")
+TARGETS = [Path("README.md"), Path("doc/datasheet.md")]
+
+CHANNEL = "extracted core"
+VIEWS = {"model": "model and extracted core", "seq_bench": "RTL", "seq_reset": "RTL", "flow": "routed layout",
+         "pd": "extracted core, logic as cells"}
+
+
+class ReportError(Exception):
+    pass
+
+
+def views(limits_text):
+    """View of each row, by its about text, from the bench that prints its figure"""
+    rows = tomllib.loads(limits_text).get("spec", [])
+    return {row["about"]: VIEWS.get(row["figure"].split(".")[0], CHANNEL) for row in rows}
+
+
+def with_views(table, row_views):
+    """The table with a View column after the status; a row that the limits do not name is an error"""
+    lines = table.strip().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("| Row |"):
+        raise ReportError("the table has no header row")
+    result = [lines[0] + " View |", lines[1] + "---|"]
+    for line in lines[2:]:
+        about = line.split("|")[1].strip()
+        if about not in row_views:
+            raise ReportError(f"no row of the limits has the text '{about}'")
+        result.append(f"{line} {row_views[about]} |")
+    return "\n".join(result)
+
+
+def caption(run):
+    return (f"Figures from `signoff run signoff/lizard_ohm.toml` {run}. In the rows marked 'extracted core' the CSA, the servo, "
+            "C_int and the reset switch are simulated from their extracted layout (capacitance only, fingers merged), and the "
+            "differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status "
+            "words say 'schematic' because those two blocks are not drawn. The pd row adds the sequencer as the kit's standard "
+            "cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the "
+            "sequencer's rows judge its RTL and its routed layout.")
 
 
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m lizard_ohm.report RUN-NAME", file=sys.stderr)
         return 2
-    table = Path("build/signoff/lizard_ohm/spec/table.md")
-    if not table.is_file():
-        print(f"Error: {table} is missing; run make signoff first", file=sys.stderr)
+    if not TABLE.is_file():
+        print(f"Error: {TABLE} is missing; run make signoff first", file=sys.stderr)
         return 1
-    readme = Path("README.md")
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print("Error: README.md has no result markers", file=sys.stderr)
+    try:
+        table = with_views(TABLE.read_text(), views(LIMITS.read_text()))
+    except ReportError as error:
+        print(f"Error: {error}", file=sys.stderr)
         return 1
-    caption = (f"Figures from `signoff run signoff/lizard_ohm.toml` {argv[1]}. The drawn core (CSA, servo, C_int and reset switch) "
-               "is simulated from its extracted layout (capacitance only, fingers merged), and the differentiator and the bias from "
-               "their schematics with junction areas and estimated wire loads; signoff's status words say 'schematic' because "
-               "those two blocks are not drawn. Nothing here is from the model.")
-    body = f"{BEGIN}\n{caption}\n\n{table.read_text().strip()}\n{END}"
-    readme.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: body, text, flags=re.S))
+    body = f"{BEGIN}\n{caption(argv[1])}\n\n{table}\n{END}"
+    for target in TARGETS:
+        text = target.read_text()
+        if BEGIN not in text or END not in text:
+            print(f"Error: {target} has no result markers", file=sys.stderr)
+            return 1
+        target.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: body, text, flags=re.S))
     return 0
 
 
