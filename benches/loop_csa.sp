@@ -4,6 +4,11 @@
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13
+* 1 pS from every node to ground with RST high: at the sf crossing the drawn core's operating point
+* otherwise fails every stepping and its transient fallback, while at ff_hot with RST low the same
+* shunt makes it fail. ngspice applies an .option inside .if whatever the condition, so an expression
+* chooses.
+.option rshunt={rst > 0.5 ? 1e12 : 1e30}
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice
