@@ -57,7 +57,7 @@ The servo bench's range prints 4.2 nA where the servo holds to the end of its sw
      - BW (MHz), HP (kHz)
      - wake error +1 / -1 nA (pA)
    * - sf
-     - 69.9 / not measured
+     - 69.9 / 69.0
      - 96.1
      - 22.7
      - 4.2
@@ -112,5 +112,7 @@ The servo bench's range prints 4.2 nA where the servo holds to the end of its sw
      - 9.7 / 13.0
 
 Every figure that was measured meets its row.
-Two were not measured, and both stand in ``signoff/pending``: at sf the CSA's reset-loop bench (rst = 1) reached its operating point only through ngspice's transient fallback, which the post refuses, and at fs the servo bench's operating point did not converge at all.
+At sf the CSA's reset-loop bench (rst = 1) first reached its operating point only through ngspice's transient fallback, which the post refuses.
+With RST high the loop bench now adds a 1 pS shunt from every node to ground, and ``signoff sim crossings/lizard_ohm.toml loop_csa --corner sf,fs`` with the loop bench of commit 501b681 read 69.0 deg there; the other three sf and fs figures of that run are within 0.01 deg of the table's.
+At fs the servo bench's operating point does not converge at all, with or without that shunt, and that case stands in ``signoff/pending``.
 The wake-up error is largest at ss_cold_high (18.8 pA at -1 nA), close to the 19.1 pA of the ss_cold corner, where the boosted loop settles slowest.

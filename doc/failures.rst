@@ -138,7 +138,10 @@ KLU, a gmin of 0.1 pS, aids on C_s and C_int, a staircase of operating points an
 These were tried next on the failing decks, one run each: a finer dynamic gmin step (gminfactor = 3), more iterations and steps (itl1, gminsteps and srcsteps of 200 to 1000), the sparse solver in place of KLU (its source stepping had not ended after 20 minutes), a DC sweep of the pore current up to the condition ahead of the AC (ngspice starts the AC's operating point afresh), and a shunt from every node to ground (rshunt) of 0.1, 0.33, 1 and 10 pS.
 Only the shunts helped, and none at every condition: 1 pS solved every +-3 nA case at every corner, but made the operating points at 0 and 100 pA at ff_hot with BOOST low fail, and 0.1 and 0.33 pS left others failing.
 At ss_cold and +3 nA, 10 pS read 9 deg less than 1 pS; at ss_cold and 100 pA, where the point converges without a shunt, 1 pS moved the margin by 0.35 deg with BOOST low and 0.01 deg with BOOST high.
-The loop bench now adds the 1 pS shunt only at the ends of the range (more than 1 nA either way), where every case then converged. An .option inside .if is applied whatever the condition in ngspice 45, so the shunt is an expression of the pore current.
+The loop bench now adds the 1 pS shunt only at the ends of the range (more than 1 nA either way), where every case then converged.
+An .option inside .if is applied whatever the condition in ngspice 45, so the shunt is an expression of the pore current.
+The CSA's loop bench met the same at the sf crossing with RST high, and adds the same shunt whenever RST is high; with RST low it is left out, because there it broke the operating point at ff_hot.
+The servo bench's operating point at the fs crossing fails with and without the shunt, and stays open.
 
 Layout
 ------
