@@ -7,9 +7,9 @@ CROSSING_BENCHES := loop_csa loop_diff servo pd ac wake
 LEAKAGES := -1n,-0.3n,0,0.3n,1n
 CORE_SCHEMATICS := spice/csa_core.spice spice/csa_ota.spice spice/servo.spice spice/reset_switch.spice
 
-.PHONY: all rtl layout extract test seq tt signoff crossings wake-sweep clean
+.PHONY: all rtl layout extract flow model test seq tt signoff crossings wake-sweep record clean
 
-all: rtl extract
+all: rtl extract flow model
 
 rtl: build/rtl/wake_seq.vvp
 
@@ -27,6 +27,18 @@ extract: build/extracted/csa_core_merged.spice
 build/extracted/csa_core_merged.spice: build/layout/csa_core.gds lizard_ohm/extraction.py $(CORE_SCHEMATICS)
 	signoff extract layout/extract.toml csa_core
 	python3 -m lizard_ohm.extraction build/extracted/csa_core.spice $@ csa_core $(CORE_SCHEMATICS)
+
+model: build/model/lizard_ohm.osdi
+
+build/model/lizard_ohm.osdi: model/lizard_ohm.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+flow: build/flow/wake_seq_cells.spice
+
+build/flow/wake_seq_cells.spice: flow/run flow/config.mk flow/constraint.sdc flow/clock_gate.sv flow/make_tracks.tcl \
+		flow/fastroute.tcl flow/fill.tcl flow/clock_input.tcl rtl/wake_seq.sv lizard_ohm/gatelevel.py
+	flow/run
 
 test:
 	python3 -m pytest -q tests
@@ -53,6 +65,11 @@ wake-sweep: all
 	mkdir -p build
 	for corner in tt ff_hot; do \
 	    signoff sim $(CONFIG) wake --corner $$corner --samples 0 --at ileak=$(LEAKAGES); done 2>&1 | tee build/wake_sweep.log
+
+# outside CI: 20 ms of translocation steps on the model, with the parameters of the model bench at typical
+record: model extract
+	signoff sim $(CONFIG) model --corner tt
+	python3 -m lizard_ohm.model record --run build/signoff/lizard_ohm.sim.model/spec/model/tt
 
 clean:
 	rm -rf build

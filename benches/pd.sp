@@ -1,10 +1,12 @@
-* Lizard-Ohm pd: supply current in power-down, averaged after settling, with the sequencer holding RST and BOOST
+* Lizard-Ohm pd: supply current in power-down, averaged after settling, with the sequencer's transistors holding RST and BOOST
 .param idc=100p t_release=1
-* tight tolerance, as in the wake bench, whose sequencer and wake-up this run shares
+* tight tolerance, as in the wake bench. Gear integration, because the standard cells' transistors stop
+* with 'timestep too small' in the supply ramp under the default trapezoidal rule.
 .option reltol=1e-4
 .option klu
+.option method=gear
 .include fixture.spice
-.include sequencer.spice
+.include sequencer_cells.spice
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc}
@@ -14,5 +16,7 @@ xchannel vdd 0 in out vcm ibias pdin rst boost channel
 tran 10n 20u
 let supply = -i(vdd) * 1e9
 meas tran idd_na avg supply from=10u to=20u
+let logic = i(vlogic) * 1e9
+meas tran logic_na avg logic from=10u to=20u
 .endc
 .end

@@ -37,12 +37,12 @@ First reading
      - Ten flip-flops clocked at 1 MHz in power-down draw about 300 nA at ff_hot, and the pd bench cannot see logic current under d_cosim.
      - high
      - A latch-based clock gate stops the clock to all but the two synchroniser flip-flops while PD is high, and also once READY is high.
-     - RTL clock gate in ``rtl/wake_seq.sv``; the synthesised sequencer in the pd bench is pending
+     - powerdown_current at every corner, with the routed sequencer on the kit's standard-cell transistors and CLK running in the pd bench; the logic draws up to 325 nA at ff_hot, three times its 100 nA share, and the row holds with 68 nA to spare
    * - DR-5
      - Treating the differentiator's loop as a separate pole puts the bandwidth estimate about 21 % low.
      - medium
      - The differentiator's GBW is set for Q near 0.63, and the model must carry the coupled form.
-     - bandwidth at every corner; model_bandwidth pending with the model
+     - bandwidth at every corner; model_bandwidth, whose model carries the coupled form, at every corner
    * - DR-6
      - In reset the CSA is a follower through the switch, with under 50 deg of margin for R_on between 2.5 and 100 kOhm.
      - medium
@@ -62,7 +62,7 @@ First reading
      - The sink that absorbs the pore current makes its own full shot noise, and the bench's DC source is noiseless.
      - medium
      - The shot line counts the sink, the source and the leakage in full; the pore model stays the specification's.
-     - noise at every corner; the datasheet note is pending with the datasheet
+     - noise at every corner; the note in the datasheet's noise section
    * - DR-10
      - Long output devices pass 0.6 to 1.2 nA at V_GS = 0 at ff_hot.
      - high
@@ -118,7 +118,7 @@ Each was checked against the first cut with the shortest run that shows it.
      - Powering up with PD low can start the counter at or past 40, so READY is high while C_s was never parked and IN never reset.
      - medium
      - PD is the sequencer's only reset, and the port table now states that PD must be held high until VDD, IBIAS and CLK are valid.
-     - port table in the README; the sequencer's reset test is pending
+     - port table in the README and the datasheet; sequencer_reset, from unknown state with PD held high
 
 Review of the first cut
 -----------------------
