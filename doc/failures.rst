@@ -143,6 +143,23 @@ An .option inside .if is applied whatever the condition in ngspice 45, so the sh
 The CSA's loop bench met the same at the sf crossing with RST high, and adds the same shunt whenever RST is high; with RST low it is left out, because there it broke the operating point at ff_hot.
 The servo bench's operating point at the fs crossing fails with and without the shunt, and stays open.
 
+Power-down current of the routed sequencer
+------------------------------------------
+
+With the routed sequencer on the kit's standard-cell transistors in the pd bench, the stock clock tree and port buffers took the supply current in power-down at ff_hot to 504 nA, over the 500 nA row.
+Every cell on CLK toggles at 1 MHz in power-down, and every other cell leaks.
+The flow now builds a tree only on the gated clock, of the smallest buffer and with no delay buffers or dummy loads, puts one small buffer on CLK and no buffers on the ports, and fills without decap cells, which brought the figure to 432 nA.
+The logic alone still draws 325 nA at ff_hot, three times the plan's 100 nA share: with the clock stopped the 11 flip-flops leak about 127 nA and the rest of the cells about 90 nA, and the 2 ns edges of the bench's clock add about 100 nA of crowbar current in the input cells.
+The row holds with 68 nA to spare, and a smaller counter or a cut supply for the logic would be the next step if the channel's own current grows.
+
+A planted fault that stopped the operating point
+-------------------------------------------------
+
+The first planted circuit fault for the bandwidth row was the CSA's bias branch copied at one unit of the servo's, which cut the CSA's current tenfold and its bandwidth to 0.78 MHz at tt.
+At ss_cold the faulty channel's operating point fell back to ngspice's transient, the ac bench gave no value, and signoff rightly counted that as no catch.
+Half the current (five units) read 1.22 MHz at ss_hot, still within the row, and failed the operating point at ff_hot.
+The fault for that row is now C_f ten times too large, a slip that changes no DC path, so every corner's operating point is the clean channel's.
+
 Layout
 ------
 
