@@ -1,7 +1,7 @@
 # Lizard-Ohm builds, tests and sweeps
 CONFIG := signoff/lizard_ohm.toml
 PYTHON_EXE ?= python3
-TT_BENCHES := step ac noise active pd loop_csa loop_diff loop_servo servo offset wake
+TT_BENCHES := step ac noise active pd loop_csa loop_diff loop_servo servo offset wake model seq_bench seq_reset flow
 CROSSINGS := sf fs ff_hot_low ss_cold_high ss_bcs_passives ff_wcs_passives
 CROSSING_BENCHES := loop_csa loop_diff servo pd ac wake
 LEAKAGES := -1n,-0.3n,0,0.3n,1n

@@ -53,8 +53,10 @@ def noise_density(spec):
     figure, axes = _figure()
     for corner in CORNERS:
         freq, density = measure.read_table(_run(spec, "noise", corner) / "noise.txt", 2).T
-        axes.loglog(freq, density / Z_T * 1e15, label=corner)
-    axes.axvspan(1e3, 100e3, color="0.9", zorder=0)
+        axes.semilogx(freq, density / Z_T * 1e15, label=corner)
+    axes.axvline(1e3, color="k", lw=0.8)
+    axes.axvline(100e3, color="k", lw=0.8)
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise / 10 MOhm (fA/rtHz)")
     axes.legend(fontsize=8)

@@ -4,6 +4,7 @@ Lizard-Ohm is a hard-macro current front end for one channel of a solid-state na
 It turns the pore current into a voltage at 10 MΩ from a few kHz to beyond 1 MHz, and it has a power-down pin with a defined wake-up.
 The channel is a continuous-time integrator-differentiator: a charge-sensitive amplifier (CSA) integrates the pore current on 200 fF, a differentiator with 10 pF in and 200 kΩ ∥ 530 fF in feedback restores a flat 10 MΩ, and an active DC servo returns the pore's DC current to the input through a 1:1000 class-AB current attenuator, which sets the high-pass corner.
 All devices are sg13_lv, on 1.14 to 1.26 V over 0 to 70 °C.
+The datasheet, with the ports, the wake-up timing, the results and the main curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ```
               C_int 200 fF                         R_f 200 kOhm || C_f 530 fF
@@ -37,9 +38,14 @@ While RST is high both integral pairs are diverted to VCM, so C_s holds, and in 
 
 The wake-up sequencer (`rtl/wake_seq.sv`) synchronises PD's release in two flip-flops, holds RST for 3 and BOOST for 48 clock cycles after it, and raises READY with BOOST's fall, 49.5 µs after the release at 1 MHz.
 PD sets RST and BOOST at once, and a latch-based clock gate stops the clock to all but the synchroniser while PD is high and once READY is high.
-The benches co-simulate it in Icarus through ngspice's d_cosim, and its outputs reach the channel through bridges with 1 ns edges.
+The benches co-simulate it in Icarus through ngspice's d_cosim, and its outputs reach the channel through bridges with 1 ns edges; the pd bench instead carries its routed netlist on the kit's standard-cell transistors, so that the power-down current includes the logic's.
+`flow/run` (`make flow`) takes it through OpenROAD-flow-scripts on sg13g2_stdcell at 100 MHz with the clock gate mapped to sg13g2_lgcp_1, with a clock tree only on the gated clock and no port buffers, because every cell on CLK toggles in power-down.
+Its self-checking testbench and its reset test from an unknown state are in `tests/rtl/`.
 
-The drawn core (`csa_core`: the CSA, the servo, C_int and the reset switch) is drawn by `layout/csa_core.py` from the kit's PCells, with the input pair in common centroid and dummies, and is 185 µm by 159 µm.
+The Verilog-A model (`model/lizard_ohm.va`, `make model`) is the channel as its small-signal circuit: the CSA's finite g_m1 with C_in and its load, the differentiator's coupled second-order response, the PI servo through the attenuator with its gear, and white and 1/f noise densities.
+Its command bench takes every parameter from runs of the blocks at the bench's corner and compares the model's AC with the transistors', and `make record` runs 20 ms of translocation steps on it.
+
+The drawn core (`csa_core`: the CSA, the servo, C_int and the reset switch) is drawn by `layout/csa_core.py` from the kit's PCells, with the input pair in common centroid and dummies, and is 186 µm by 151 µm.
 Its extraction (capacitance only) is merged finger by finger into multi-finger transistors named as in the schematic (`python3 -m lizard_ohm.extraction`), which simulates about fifteen times faster than Magic's one device a finger, and signoff matches that netlist against the schematic before it uses it.
 
 ![Layout of csa_core](doc/csa_core.png)
@@ -61,10 +67,13 @@ The benches use KLU (except .noise, which KLU breaks) and a gmin of 0.1 pS, beca
 | ac | zt_mohm at 100 kHz, hp_khz, bw_mhz | AC at 100 pA, −3 dB points either side of 100 kHz |
 | noise | in_pa, and each block's share (csa_pa, servo_pa, feedback_resistor_pa and so on) | `.noise` at 100 pA, output density integrated from 1 to 100 kHz and divided by 10 MΩ; the shares are the RSS of the devices' own totals from a second `.noise` over the band |
 | wake | error_pa at ileak = ±1 nA, with boost_residual_pa and boost_step_pa | transient with the sequencer in Icarus, PD released at 10 µs, largest \|OUT − INN\| / 10 MΩ from 50 to 55 µs after the release; the boosted loop's residual over the last microsecond before BOOST's fall and the step that the fall makes, both input-referred |
-| pd, active | idd_na, power_mw | transients, averaged over 10 to 20 µs in power-down and 58 to 68 µs after the release |
+| pd, active | idd_na (with the logic's own logic_na), power_mw | transients, averaged over 10 to 20 µs in power-down with the routed sequencer on standard-cell transistors and CLK running, and 58 to 68 µs after the release |
 | servo | standing_pa, range_na, offset_mv (CSAOUT − VCM at zero current), and the output stacks' floor at V_GS = 0 | operating point, two DC sweeps of the pore current from zero out to ±4.2 nA (a side that holds to the end prints 4.2, a lower bound), and a transient that powers the channel down |
 | loop_csa, loop_diff, loop_servo | pm_deg | Tian's double injection at the CSA's and the differentiator's outputs, and at the servo's input from CSAOUT, the one wire that carries both of its paths |
 | offset | vin_mv | operating point, V(IN) − V(VCM), 20 mismatch samples |
+| model | bw_error_pct, and both views' bandwidth, Z_T, high-pass corner and noise | command: block runs for the model's parameters, then the model's AC and `.noise` beside the transistors' |
+| seq_bench, seq_reset | failures | command: the sequencer's testbench and reset test in Icarus |
+| flow | setup_slack_ns, hold_slack_ns, violations | command: OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the router's DRC report |
 
 The wake error is read against INN, the differentiator's virtual ground, because the awake channel's own OUT sits at INN: C_d blocks the DC, and R_f carries only the OTA's gate current.
 
@@ -87,57 +96,58 @@ Hold PD high until the supply, the bias and the clock are valid.
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` at commit 280d71b. The drawn core (CSA, servo, C_int and reset switch) is simulated from its extracted layout (capacitance only, fingers merged), and the differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status words say 'schematic' because those two blocks are not drawn. Nothing here is from the model.
+Figures from `signoff run signoff/lizard_ohm.toml` at commit e631b70. In the rows marked 'extracted core' the CSA, the servo, C_int and the reset switch are simulated from their extracted layout (capacitance only, fingers merged), and the differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status words say 'schematic' because those two blocks are not drawn. The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 9.8983 | MOhm | tt | 9.8983 | 10.002 | met on the schematic |
-| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.07 | MOhm | ss_hot | 8.9561 | 11.07 | met on the schematic |
-| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3609 | MHz | ss_hot | 1.3609 | 1.9622 | met on the schematic |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0205 | pA | ss_hot | 3.5178 | 4.0205 | met on the schematic |
-| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.011 | MOhm | ss_hot | 9.0071 | 11.011 | met on the schematic |
-| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.8031 | kHz | ss_hot | 3.8031 | 5.0437 | met on the schematic |
-| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 19.108 | pA | ss_cold ileak=-1n | 2.5549 | 19.108 | met on the schematic |
-| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 4.1111 | pA | tt ileak=1n sample 2 | 1.7303 | 4.1111 | met on the schematic |
-| Supply current in power-down | at most 500 | 106.35 | nA | ff_hot | 2.9985 | 106.35 | met on the schematic |
-| Active power | at most 2.3 | 0.77788 | mW | tt | 0.77788 | 0.77788 | met on the schematic |
-| Servo standing current, no DC pore current | at most 50 | 41.137 | pA | ff_hot | 13.29 | 41.137 | met on the schematic |
-| Servo standing current under mismatch | at most 50 | 29.665 | pA | tt sample 11 | 12.506 | 29.665 | met on the schematic |
-| Servo range, the lesser of source and sink | at least 3 | 4.0056 | nA | ss_cold | 4.0056 | 4.2 | met on the schematic |
-| CSA loop phase margin, reset open and closed | at least 50 | 66.972 | deg | ss_cold rst=1 | 66.972 | 72.263 | met on the schematic |
-| Differentiator loop phase margin | at least 50 | 93.006 | deg | ss_hot | 93.006 | 96.817 | met on the schematic |
-| Servo loop phase margin over the DC current range, boost off and on | at least 50 |  | deg |  |  |  | not measured |
-| Untrimmed input-node offset, error in the pore bias | no limit | 0.37048 | mV | tt, sigma of 20 samples | 0.37048 | 0.37048 | measured on the schematic (stretch) |
-| Model -3 dB bandwidth against the transistors | at most 10 |  | % |  |  |  | not measured |
-| Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer reset test, unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routed design rule violations | at most 0 |  |  |  |  |  | not measured |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0205 | pA | ss_hot | 3.5178 | 4.0205 | missed on the schematic (stretch) |
-| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3609 | MHz | ss_hot | 1.3609 | 1.9622 | missed on the schematic (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 9.8983 | MOhm | tt | 9.8983 | 10.002 | met on the schematic | extracted core |
+| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.07 | MOhm | ss_hot | 8.9561 | 11.07 | met on the schematic | extracted core |
+| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3609 | MHz | ss_hot | 1.3609 | 1.9622 | met on the schematic | extracted core |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0205 | pA | ss_hot | 3.5178 | 4.0205 | met on the schematic | extracted core |
+| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.011 | MOhm | ss_hot | 9.0071 | 11.011 | met on the schematic | extracted core |
+| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.8031 | kHz | ss_hot | 3.8031 | 5.0437 | met on the schematic | extracted core |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 19.108 | pA | ss_cold ileak=-1n | 2.5549 | 19.108 | met on the schematic | extracted core |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 4.1111 | pA | tt ileak=1n sample 2 | 1.7303 | 4.1111 | met on the schematic | extracted core |
+| Supply current in power-down | at most 500 | 431.81 | nA | ff_hot | 73.576 | 431.81 | met on the schematic | extracted core, logic as cells |
+| Active power | at most 2.3 | 0.77788 | mW | tt | 0.77788 | 0.77788 | met on the schematic | extracted core |
+| Servo standing current, no DC pore current | at most 50 | 41.137 | pA | ff_hot | 13.29 | 41.137 | met on the schematic | extracted core |
+| Servo standing current under mismatch | at most 50 | 29.665 | pA | tt sample 11 | 12.506 | 29.665 | met on the schematic | extracted core |
+| Servo range, the lesser of source and sink | at least 3 | 4.0056 | nA | ss_cold | 4.0056 | 4.2 | met on the schematic | extracted core |
+| CSA loop phase margin, reset open and closed | at least 50 | 66.973 | deg | ss_cold rst=1 | 66.973 | 72.263 | met on the schematic | extracted core |
+| Differentiator loop phase margin | at least 50 | 93.006 | deg | ss_hot | 93.006 | 96.817 | met on the schematic | extracted core |
+| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 52.045 | deg | ss_cold boost=1 idc=0 | 52.045 | 78.198 | met on the schematic | extracted core |
+| Untrimmed input-node offset, error in the pore bias | no limit | 0.37048 | mV | tt, sigma of 20 samples | 0.37048 | 0.37048 | measured on the schematic (stretch) | extracted core |
+| Model -3 dB bandwidth against the transistors | at most 10 | 1.3826 | % | tt | 0.71303 | 1.3826 | met on the schematic | model and extracted core |
+| Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 6.7347 | ns | tt | 6.7347 | 6.7347 | met | routed layout |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.0759 | ns | tt | 0.0759 | 0.0759 | met | routed layout |
+| Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0205 | pA | ss_hot | 3.5178 | 4.0205 | missed on the schematic (stretch) | extracted core |
+| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3609 | MHz | ss_hot | 1.3609 | 1.9622 | missed on the schematic (stretch) | extracted core |
 <!-- end of results -->
 
 The rows still open are listed with their reasons in `signoff/pending`.
-Every binding row that has a bench is met, with the drawn core extracted, except the servo's phase margin: 28 of its 32 conditions are measured at 52 deg or more, and at ±3 nA at ss_cold and at −3 nA at ff_hot with BOOST low the drawn core's operating point does not converge, so those four give no value.
-The wake-up row has 0.9 pA of margin at ss_cold, where the boosted loop settles slowest.
-The Verilog-A model, the sequencer's own bench, reset test and flow, the sequencer's current in the pd bench, the planted faults and the datasheet are not built yet.
+Every binding row is met at every corner with the drawn core extracted, and the four planted faults are caught.
+The wake-up row has 0.9 pA of margin at ss_cold, where the boosted loop settles slowest, and the power-down current has 68 nA of margin at ff_hot, where the sequencer's flip-flops leak.
+The servo's and the CSA's loop benches add a 1 pS shunt from every node to ground at ±3 nA and with RST high, where the drawn core's operating point otherwise does not converge (`doc/failures.rst`).
 
 The noise by block is in `doc/noise.rst`, the wake-up over the leakage range in `doc/wake_sweep.rst`, and each block's shortest bench at the crossings of the specification's ranges in `doc/crossings.rst`.
 
 ## Setting up and running
 
-The sign-off command `signoff` is a tool that this project needs, and it is installed on the design machines with ngspice 45 (with d_cosim), Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3` in CI) and the IHP SG13G2 kit under `PDK_ROOT`.
+The sign-off command `signoff` is a tool that this project needs, and it is installed on the design machines with ngspice 45 (with d_cosim), Icarus Verilog, OpenVAF, OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`, by default `/opt/orfs/flow` in CI), KLayout's Python module (`$PYTHON_EXE`, by default `/opt/eda/bin/python3` in CI) and the IHP SG13G2 kit under `PDK_ROOT`.
 Its verdict is its last line, and only `SIGNOFF PASS` is signed off.
 On a fresh machine:
 
 ```
-python3 -m pip install -r requirements.txt && make tt     # the sequencer, the drawn core, its extraction and the main benches at typical
+python3 -m pip install -r requirements.txt && make tt     # the sequencer and its flow, the drawn core, its extraction, the model and every bench at typical
 make test                                                   # the measurement tests
 ```
 
-`make all` builds the sequencer, draws the core (`make layout`) and merges its extraction (`make extract`); `make signoff` then runs every bench at every corner, as CI does with `.ci/run` for both configurations in `signoff/`.
-`make crossings` and `make wake-sweep` run outside CI.
+`make all` builds the sequencer, takes it through the flow (`make flow`), draws the core (`make layout`), merges its extraction (`make extract`) and compiles the model (`make model`); `make signoff` then runs every bench at every corner, as CI does with `.ci/run` for both configurations in `signoff/`.
+`make seq` runs the sequencer's testbench and reset test alone.
+`make crossings`, `make wake-sweep` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
 The sign-off run of `signoff/lizard_ohm.toml` at commit 280d71b took 8.9 minutes on 8 cores and 65 minutes of CPU time, and `.ci/run` on a clean clone at commit cdae579, with both configurations, took 515 s of wall time and 60 minutes of CPU time, ending in SIGNOFF PASS for csa_core and SIGNOFF OPEN for the channel with the same figures.
 
@@ -147,10 +157,12 @@ The sign-off run of `signoff/lizard_ohm.toml` at commit 280d71b took 8.9 minutes
 |---|---|
 | `spice/` | One block a file: csa_ota, servo, reset_switch, diff_ota, bias, and the levels above them (csa_core, channel) |
 | `layout/` | The script that draws csa_core, and the configuration that `signoff extract` reads |
-| `rtl/` | The wake-up sequencer, and the shell that ngspice co-simulates |
+| `rtl/` | The wake-up sequencer, its clock gate, and the shell that ngspice co-simulates |
+| `flow/` | The sequencer's OpenROAD flow script, its configuration and constraints, and the timing command |
+| `model/` | The channel's Verilog-A model |
 | `benches/` | ngspice decks, one for each bench that the specification's rows name |
-| `lizard_ohm/` | Measurements on the benches' results (noise and its blocks, corners, phase margin, settling, range), the extraction merge and the README's results table |
-| `tests/` | Tests of the measurements; `tests/cases/` holds the decks that they run |
+| `lizard_ohm/` | Measurements on the benches' results (noise and its blocks, corners, phase margin, settling, range), the model's parameters and record, the gate-level netlist's conversion to SPICE, the extraction merge, the results table and the datasheet's curves |
+| `tests/` | Tests of the measurements; `tests/cases/` holds the decks and netlists that they read, `tests/rtl/` the sequencer's testbenches and `tests/faults/` the planted faults |
 | `signoff/` | The sign-off configurations of the channel and the drawn core, their locked limits and the pending list |
 | `crossings/` | The channel's configuration with the crossing corners added, for `make crossings` |
-| `doc/` | Design review, design failures, noise by block, wake-up sweep, crossings, and the layout's picture |
+| `doc/` | Datasheet, design review, design failures, noise by block, wake-up sweep, crossings, and the curves |

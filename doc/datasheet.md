@@ -1,0 +1,168 @@
+# Lizard-Ohm datasheet
+
+Lizard-Ohm is a hard-macro current front end for one channel of a solid-state nanopore sequencing array on IHP SG13G2.
+It holds the pore electrode at a reference voltage and turns the pore's ionic current into a voltage at 10 MΩ, flat from a few kHz to beyond 1 MHz.
+A power-down pin switches the channel off, and a small sequencer brings it back to a settled output within 50 µs.
+All devices are sg13_lv, on a 1.14 to 1.26 V supply over 0 to 70 °C.
+
+The channel is a continuous-time integrator-differentiator.
+A charge-sensitive amplifier (CSA) integrates the pore current on C_int = 200 fF, a differentiator with C_d = 10 pF in and R_f = 200 kΩ ∥ C_f = 530 fF in feedback restores a flat transimpedance Z_T = R_f·C_d/C_int = 10 MΩ with its upper pole at 1.5 MHz, and an active DC servo returns the pore's DC current to the input through a 1:1000 class-AB current attenuator, which sets the high-pass corner near 4 kHz.
+The README explains each block and how the benches drive it.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| IN | analog in | Pore electrode, held at VCM by the CSA. The servo takes up at least 4.0 nA of DC current either way at every corner |
+| OUT | analog out | VCM + Z_T · I above the high-pass corner, for a 2 pF load; valid while READY is high |
+| VCM | analog in | Reference, 0.65 V: pore bias, amplifier inputs, servo target |
+| IBIAS | analog in | 5 µA sunk by the channel from the column's PMOS bias leg; cut in power-down |
+| PD | digital in | Power-down, active high, asynchronous |
+| CLK | digital in | Sequencer clock, 1 MHz for the wake-up timing below |
+| READY | digital out | High once the wake-up sequence has ended |
+| VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
+
+## Power-down and wake-up
+
+While PD is high the bias is off, every static path is cut, C_s of the servo is parked at VCM, RST and BOOST are held high and READY is low.
+The clock then reaches only the two flip-flops of PD's synchroniser.
+PD must be held high from power-up until VDD, IBIAS and CLK are valid, because PD is the sequencer's only reset.
+
+When PD falls, the sequencer counts CLK edges after its two-flop synchroniser:
+
+| Event | Clock edges after PD's fall | Time at 1 MHz |
+|---|---|---|
+| RST falls: the CSA starts to integrate and the boosted servo takes the leakage over | 5 | 4 to 5 µs |
+| BOOST falls and READY rises: the servo shifts to its normal gear | 50 | 49 to 50 µs |
+| OUT read by the wakeup row | | 50 to 55 µs |
+
+The range of each time is the phase of PD's fall within the clock period.
+The counts are set for a 1 MHz clock, because the boosted servo needs about 40 µs to settle a 1 nA leakage; the logic itself is timed at 100 MHz.
+The gear shift moves no static current, so the error that it leaves does not grow with the leakage: `make wake-sweep` at commit 280d71b read at most 5.3 pA at tt and ff_hot for leakages of −1, −0.3, 0, +0.3 and +1 nA (`wake_sweep.rst`).
+The figure below is the wake bench at tt from the sign-off run of commit e631b70, as OUT less INN (the differentiator's virtual ground, where the awake channel's OUT sits) divided by 10 MΩ; the spikes before 5 µs are the reset, and the one just before 50 µs is BOOST's fall.
+
+![Wake-up at typical with ±1 nA of leakage](wakeup.png)
+
+## Results
+
+<!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
+Figures from `signoff run signoff/lizard_ohm.toml` at commit e631b70. In the rows marked 'extracted core' the CSA, the servo, C_int and the reset switch are simulated from their extracted layout (capacitance only, fingers merged), and the differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status words say 'schematic' because those two blocks are not drawn. The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 9.8983 | MOhm | tt | 9.8983 | 10.002 | met on the schematic | extracted core |
+| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.07 | MOhm | ss_hot | 8.9561 | 11.07 | met on the schematic | extracted core |
+| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3609 | MHz | ss_hot | 1.3609 | 1.9622 | met on the schematic | extracted core |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0205 | pA | ss_hot | 3.5178 | 4.0205 | met on the schematic | extracted core |
+| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.011 | MOhm | ss_hot | 9.0071 | 11.011 | met on the schematic | extracted core |
+| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.8031 | kHz | ss_hot | 3.8031 | 5.0437 | met on the schematic | extracted core |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 19.108 | pA | ss_cold ileak=-1n | 2.5549 | 19.108 | met on the schematic | extracted core |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 4.1111 | pA | tt ileak=1n sample 2 | 1.7303 | 4.1111 | met on the schematic | extracted core |
+| Supply current in power-down | at most 500 | 431.81 | nA | ff_hot | 73.576 | 431.81 | met on the schematic | extracted core, logic as cells |
+| Active power | at most 2.3 | 0.77788 | mW | tt | 0.77788 | 0.77788 | met on the schematic | extracted core |
+| Servo standing current, no DC pore current | at most 50 | 41.137 | pA | ff_hot | 13.29 | 41.137 | met on the schematic | extracted core |
+| Servo standing current under mismatch | at most 50 | 29.665 | pA | tt sample 11 | 12.506 | 29.665 | met on the schematic | extracted core |
+| Servo range, the lesser of source and sink | at least 3 | 4.0056 | nA | ss_cold | 4.0056 | 4.2 | met on the schematic | extracted core |
+| CSA loop phase margin, reset open and closed | at least 50 | 66.973 | deg | ss_cold rst=1 | 66.973 | 72.263 | met on the schematic | extracted core |
+| Differentiator loop phase margin | at least 50 | 93.006 | deg | ss_hot | 93.006 | 96.817 | met on the schematic | extracted core |
+| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 52.045 | deg | ss_cold boost=1 idc=0 | 52.045 | 78.198 | met on the schematic | extracted core |
+| Untrimmed input-node offset, error in the pore bias | no limit | 0.37048 | mV | tt, sigma of 20 samples | 0.37048 | 0.37048 | measured on the schematic (stretch) | extracted core |
+| Model -3 dB bandwidth against the transistors | at most 10 | 1.3826 | % | tt | 0.71303 | 1.3826 | met on the schematic | model and extracted core |
+| Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 6.7347 | ns | tt | 6.7347 | 6.7347 | met | routed layout |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.0759 | ns | tt | 0.0759 | 0.0759 | met | routed layout |
+| Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0205 | pA | ss_hot | 3.5178 | 4.0205 | missed on the schematic (stretch) | extracted core |
+| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3609 | MHz | ss_hot | 1.3609 | 1.9622 | missed on the schematic (stretch) | extracted core |
+<!-- end of results -->
+
+The drawn core's own row, the CSA's phase margin on csa_core alone from its extraction, is judged in a configuration of its own, which also requires its DRC and LVS to be clean; it read 66.97° at worst (ss_cold, RST high) in the run of `signoff run signoff/csa_core.toml` at commit 4c1ca8c, with SIGNOFF PASS.
+
+## Main curves
+
+The curves come from the run folders of the same sign-off run, drawn by `python3 -m lizard_ohm.plots build/signoff/lizard_ohm`.
+
+![Transimpedance at each corner](transimpedance.png)
+
+![Output noise density divided by 10 MΩ at each corner](noise_density.png)
+
+The noise row integrates the density above from 1 to 100 kHz.
+The bench's pore is the specification's model, 10 GΩ ∥ 1 pF with a noise-free DC current, and a real pore adds its own current noise (its shot, 1/f and dielectric noise) on top of every noise figure here.
+
+## Noise by block
+
+The noise bench runs a second `.noise` over the band and prints each block's share as the RSS of its devices' own integrated totals, so the shares add in power to the row's figure.
+At ss_hot, the worst corner, in the sign-off run of commit e631b70 (drawn core extracted, differentiator and bias from their schematics, 100 pA of DC pore current):
+
+| Block | pA rms at IN, 1 to 100 kHz |
+|---|---|
+| Whole channel (the noise row) | 4.02 |
+| Servo (output stacks' shot noise, transconductor, pairs) | 2.78 |
+| R_f, 200 kΩ at ss_hot | 2.03 |
+| CSA | 1.87 |
+| Differentiator | 0.66 |
+| Pore model, 10 GΩ | 0.47 |
+| VCM's 1 kΩ source impedance in the bench | 0.22 |
+| Drawn core's dummies and unmatched devices | 0.18 |
+| Bias | 0.18 |
+| The bench's PMOS bias leg | 0.17 |
+| Reset switch | 0.06 |
+
+The sink stack of the servo carries the pore's 100 pA, and its shot noise is most of the servo's share; `noise.rst` breaks the servo and the CSA down further.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow (`make crossings`): sf and fs at 1.2 V and 27 °C, fast devices at 1.14 V and 70 °C, slow devices at 1.26 V and 0 °C, and slow devices with bcs passives and fast devices with wcs passives.
+In that run, at commit 280d71b, every figure that was measured met its row, and the wake-up error was largest with slow devices at 1.26 V and 0 °C (18.8 pA at −1 nA).
+The servo bench's operating point at fs did not converge, so its standing current and range there are not measured, and that case is listed as open.
+The CSA's margin with RST high at sf, first not measured for the same reason, reads 69.0° with the loop bench of commit 501b681.
+`crossings.rst` has every figure.
+
+## The model
+
+The Verilog-A model (`model/lizard_ohm.va`, compiled by OpenVAF) is the channel as its small-signal circuit: the CSA as a transconductor g_m1 with its gain, C_in at IN, its load C_L and C_int in feedback; the differentiator's C_d, R_f ∥ C_f and a single-pole OTA of finite GBW, which gives the coupled second-order response; the PI servo's G_p, G_i, C_s and R_b through the attenuator's ratio N, with BOOST as its gear; and white and 1/f noise densities for the CSA, the differentiator, the servo and IN.
+The model bench takes every parameter from runs of the blocks at the same corner through signoff's header and netlist (the passives from their own runs, g_m1 and the servo's gains from the transistors' operating points, the rest from the channel's own AC and `.noise`), and then runs the model's AC beside the transistors' AC.
+In the sign-off run of commit e631b70:
+
+| Corner | Model bandwidth (MHz) | Transistors (MHz) | Error (%) | Model Z_T at 100 kHz (MΩ) | Transistors (MΩ) | Model noise (pA) | Transistors (pA) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.683 | 1.660 | 1.38 | 9.93 | 9.95 | 3.64 | 3.52 |
+| ss_cold | 1.426 | 1.410 | 1.08 | 10.88 | 10.86 | 3.71 | 3.58 |
+| ss_hot | 1.378 | 1.361 | 1.23 | 11.01 | 11.01 | 4.18 | 4.02 |
+| ff_hot | 1.976 | 1.962 | 0.71 | 9.01 | 9.01 | 3.71 | 3.60 |
+
+The parameters at tt were g_m1 = 4.55 mS, C_in = 0.52 pF, a differentiator GBW of 70.7 MHz, N = 1191 and K = 9.89.
+The model leaves out the CSA's fold-node poles and the boosted integrator's leak below a few hundred hertz.
+
+`make record` runs 20 ms of 500 pA translocation steps on the model at tt: seeded exponential dwell times with a 20 µs floor, 20 ns edges on a 100 pA baseline, and the pore model's noise-free DC.
+The model's noise sources are silent in a transient, so the record adds the model's own input-referred noise from its `.noise` run as a seeded current at IN.
+A step detector (the mean over the next 2 µs less the mean over the last 2 µs, against a 2.5 mV threshold) found all 82 steps with no false one; the step amplitude against 500 pA × 10 MΩ erred by −2.3 % on average, 3.7 % rms and 9.2 % at worst, and the record's own noise integrated to 3.81 pA.
+The 20 ms model run took 13 s of CPU time, against 14 s for 200 µs of the transistor channel (`make record` at commit 2fcfb94, model parameters from the model bench at tt).
+Over that 200 µs stretch of the same input the model's OUT stays within 0.10 mV rms of the transistors' (a step is 5 mV).
+
+![The model's OUT against the transistors' on the same pore current](record.png)
+
+## The sequencer's logic
+
+The sequencer is 38 standard cells of sg13g2_stdcell (11 flip-flops, the integrated clock gate sg13g2_lgcp_1 and 26 others), 760 µm² of cells, taken through OpenROAD-flow-scripts by `make flow` on a 120 µm by 120 µm die.
+In the sign-off run of commit e631b70 its routed layout has no routing violation, and with a 5 % derate its worst setup slack at 100 MHz is 6.73 ns (slow corner, 1.08 V and 125 °C) and its worst hold slack 0.076 ns (fast corner, 1.32 V and −40 °C).
+Its self-checking testbench (at 100 MHz and 1 MHz, with PD released for one cycle, asserted again in mid-sequence, glitched and with the clock stopped) and its reset test from an unknown state both count no failure.
+
+The pd bench carries the routed netlist on the kit's standard-cell transistors with a running 1 MHz clock, so the power-down current includes the logic:
+
+| Corner | Power-down current (nA) | Of it the logic (nA) |
+|---|---|---|
+| tt | 94.6 | 88.0 |
+| ss_cold | 73.6 | 70.6 |
+| ss_hot | 83.7 | 74.7 |
+| ff_hot | 431.8 | 325.5 |
+
+At ff_hot the flip-flops' leakage and the clock's input cells draw most of it, and the row holds with 68 nA to spare.
+
+## Layout
+
+The drawn core (the CSA, the servo, C_int and the reset switch) is 186 µm by 151 µm, drawn by `layout/csa_core.py` from the kit's PCells with the CSA's input pair in common centroid with dummies.
+The differentiator and the bias are not drawn yet.
+
+![Layout of csa_core](csa_core.png)
