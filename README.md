@@ -149,7 +149,7 @@ make test                                                   # the measurement te
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
-The sign-off run of `signoff/lizard_ohm.toml` at commit 280d71b took 8.9 minutes on 8 cores and 65 minutes of CPU time, and `.ci/run` on a clean clone at commit cdae579, with both configurations, took 515 s of wall time and 60 minutes of CPU time, ending in SIGNOFF PASS for csa_core and SIGNOFF OPEN for the channel with the same figures.
+`.ci/run` on a clean clone with no HOME at commit 0db6857, with both configurations, took 418 s of wall time on 8 cores and 44.5 minutes of CPU time, ending in SIGNOFF PASS for csa_core and for the channel, with the figures of the table above and all four planted faults caught.
 
 ## Layout of the repository
 

@@ -77,7 +77,7 @@ Figures from `signoff run signoff/lizard_ohm.toml` at commit e631b70. In the row
 | -3 dB bandwidth, 100 pA DC | at least 2 | 1.3609 | MHz | ss_hot | 1.3609 | 1.9622 | missed on the schematic (stretch) | extracted core |
 <!-- end of results -->
 
-The drawn core's own row, the CSA's phase margin on csa_core alone from its extraction, is judged in a configuration of its own, which also requires its DRC and LVS to be clean; it read 66.97° at worst (ss_cold, RST high) in the run of `signoff run signoff/csa_core.toml` at commit 4c1ca8c, with SIGNOFF PASS.
+The drawn core's own row, the CSA's phase margin on csa_core alone from its extraction, is judged in a configuration of its own, which also requires its DRC and LVS to be clean; it read 66.97° at worst (ss_cold, RST high) in the CI run at commit 0db6857, which ended in SIGNOFF PASS for csa_core as for the channel.
 
 ## Main curves
 
