@@ -17,6 +17,12 @@ def _lines(path):
     return path.read_text().splitlines()
 
 
+def settled_operating_point(log, where):
+    """Refuse an ngspice log whose operating point came from the transient fallback, which can land railed."""
+    if "Transient op started" in log:
+        raise MeasureError(f"{where}: the operating point came from ngspice's transient fallback")
+
+
 def read_table_row(path, columns):
     """Read a file of one line of numbers, as a bench writes its event times."""
     lines = [line for line in _lines(path) if line.strip()]

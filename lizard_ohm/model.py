@@ -322,8 +322,7 @@ def run_deck(folder, name, text):
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
     if done.returncode != 0 or errors:
         raise measure.MeasureError(f"ngspice failed on {name}.sp: {(errors or ['exit code %d' % done.returncode])[0]}")
-    if "Transient op started" in log:
-        raise measure.MeasureError(f"{name}.sp: the operating point came from ngspice's transient fallback")
+    measure.settled_operating_point(log, f"{name}.sp")
     return log
 
 

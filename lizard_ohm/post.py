@@ -89,8 +89,7 @@ def settled_operating_point(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise measure.MeasureError(f"{log}: no such file")
-    if "Transient op started" in log.read_text(errors="replace"):
-        raise measure.MeasureError("the operating point came from ngspice's transient fallback")
+    measure.settled_operating_point(log.read_text(errors="replace"), log.name)
 
 
 def main(argv):

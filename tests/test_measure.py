@@ -310,3 +310,9 @@ def test_range_fails_when_nothing_follows():
     current = np.linspace(-5e-9, 5e-9, 101)
     with pytest.raises(measure.MeasureError):
         measure.following_range(current, np.ones_like(current), 0.05)
+
+
+def test_operating_point_from_the_transient_fallback_is_refused():
+    measure.settled_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "run.log")
+    with pytest.raises(measure.MeasureError, match="run.log"):
+        measure.settled_operating_point("Warning: source stepping failed\nNote: Transient op started\n", "run.log")
