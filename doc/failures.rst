@@ -160,6 +160,18 @@ At ss_cold the faulty channel's operating point fell back to ngspice's transient
 Half the current (five units) read 1.22 MHz at ss_hot, still within the row, and failed the operating point at ff_hot.
 The fault for that row is now C_f ten times too large, a slip that changes no DC path, so every corner's operating point is the clean channel's.
 
+Model output lost in AC
+-----------------------
+
+The model's first output line, ``V(OUT) <+ V(STAGE)``, compiled in OpenVAF into a model that lost the whole signal in AC, depending on which noise terms stood around it.
+The output is now written against VCM, ``V(OUT) <+ V(STAGE, VCM) + V(VCM)``, and the model's tests check its AC at nominal parameters, so the failure would show if it came back.
+
+Power grid of the sequencer's small die
+---------------------------------------
+
+With a die sized to the sequencer's 38 cells, the flow's stock power grid stopped with PDN-0185, because its TopMetal stripes need a core of about 80 um a side.
+The die is now fixed at 120 um by 120 um in ``flow/config.mk``, at a low placement density.
+
 Layout
 ------
 
