@@ -1,5 +1,7 @@
 * Lizard-Ohm wake: output error 50 us after power-down is released, with the sequencer co-simulated
-.param ileak=1n t_release=10u
+* PD is released 20 ns after a CLK rising edge (CLK rises at 0.5 us and every microsecond after),
+* the phase at which BOOST falls latest; make wake-sweep moves pd_phase over the period.
+.param ileak=1n pd_phase=0.02 t_release={9.5u + pd_phase * 1u}
 * tight tolerance: the wake-up error is read at a few hundred microvolts on OUT
 .option reltol=1e-4
 .option klu
@@ -18,6 +20,7 @@ let half_supply = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran release when v(pdin)=$&half_supply fall=1
 meas tran rst_fall when v(rst)=$&half_supply fall=1 td=$&release
 meas tran boost_fall when v(boost)=$&half_supply fall=1 td=$&release
-echo "$&release $&rst_fall $&boost_fall" > timing.txt
+meas tran ready_rise when v(ready)=$&half_supply rise=1 td=$&release
+echo "$&release $&rst_fall $&boost_fall $&ready_rise" > timing.txt
 .endc
 .end

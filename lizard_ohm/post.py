@@ -53,15 +53,21 @@ def loop(folder):
 
 def wake(folder):
     time, out, reference = measure.read_table(folder / "wake.txt", 3).T
-    release, _, boost_fall = measure.read_table_row(folder / "timing.txt", 3)
+    release, _, boost_fall, ready_rise = measure.read_table_row(folder / "timing.txt", 4)
     read_from, read_to = release + WAKE_READ[0], release + WAKE_READ[1]
     if not boost_fall < read_from:
         raise measure.MeasureError("BOOST falls inside or after the read window")
+    if not boost_fall < ready_rise < read_to:
+        raise measure.MeasureError("READY does not rise between BOOST's fall and the end of the read window")
     error = measure.settling_error(time, out, reference, read_from, read_to, Z_T)
     # the parts of the error: what the boosted loop left, and the step that BOOST's fall makes at IN
     residual = measure.window_mean(time, out - reference, boost_fall - 1e-6, boost_fall - 0.1e-6) / Z_T
     shift = measure.step_size(time, out - reference, boost_fall, before=(-2e-6, -0.1e-6), after=(0.5e-6, 1.5e-6)) / Z_T
-    return {"error_pa": error * 1e12, "boost_residual_pa": residual * 1e12, "boost_step_pa": shift * 1e12}
+    # what OUT holds from READY's rise on, which the port table calls valid
+    at_ready = measure.settling_error(time, out, reference, ready_rise, read_to, Z_T)
+    return {"error_pa": error * 1e12, "boost_residual_pa": residual * 1e12, "boost_step_pa": shift * 1e12,
+            "boost_lead_us": (read_from - boost_fall) * 1e6, "ready_us": (ready_rise - release) * 1e6,
+            "ready_error_pa": at_ready * 1e12}
 
 
 def step(folder):

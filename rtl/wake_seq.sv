@@ -2,12 +2,15 @@
 // While PD is high it holds RST and BOOST high and READY low, and an integrated clock gate stops
 // the clock to everything but the two-flop synchroniser, which is all that toggles in power-down.
 // Once the synchroniser has seen PD low on two edges, a counter releases RST after RST_CYCLES and
-// BOOST after BOOST_CYCLES, and READY rises together with BOOST's fall; the clock is then gated off.
+// BOOST after BOOST_CYCLES, and raises READY one cycle after BOOST's fall, once the transient of that
+// fall at OUT is over, so OUT is valid from READY's rise; the clock is then gated off.
+// At 1 MHz BOOST falls 47 to 48 us and READY rises 48 to 49 us after PD's release, by its phase.
 `timescale 1ns / 1ps
 
 module wake_seq #(
     parameter int RST_CYCLES = 3,
-    parameter int BOOST_CYCLES = 48
+    parameter int BOOST_CYCLES = 46,
+    parameter int READY_CYCLES = BOOST_CYCLES + 1
 ) (
     input  logic clk,
     input  logic pd,
@@ -16,7 +19,7 @@ module wake_seq #(
     output logic ready
 );
 
-    localparam int WIDTH = $clog2(BOOST_CYCLES + 1);
+    localparam int WIDTH = $clog2(READY_CYCLES + 1);
 
     // synchroniser: set at once by PD, cleared two edges after its release
     logic [1:0] sync;
@@ -54,7 +57,7 @@ module wake_seq #(
             count <= next_count;
             rst <= next_count < RST_CYCLES;
             boost <= next_count < BOOST_CYCLES;
-            ready <= next_count >= BOOST_CYCLES;
+            ready <= next_count >= READY_CYCLES;
         end
     end
 

@@ -85,7 +85,7 @@ def write_wake(folder, residual, step, tail):
     time = np.linspace(0, 70e-6, 7001)
     error = np.where(time < 51.5e-6, residual, residual + step + tail * (time - 51.5e-6) / 10e-6) * 10e6
     (folder / "wake.txt").write_text("".join(f"{t:.9e} {0.6 + e:.9e} 0.6\n" for t, e in zip(time, error)))
-    (folder / "timing.txt").write_text("1e-05 1.75e-05 5.15e-05\n")
+    (folder / "timing.txt").write_text("1e-05 1.75e-05 5.15e-05 5.25e-05\n")
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -97,10 +97,41 @@ def test_wake_error_and_its_parts(tmp_path, sign):
     assert float(figures["boost_step_pa"]) == pytest.approx(sign * 7, abs=0.1)
     # largest |error| over 60 to 65 us: residual, step and 13.5 us of drift
     assert float(figures["error_pa"]) == pytest.approx(4 + 7 + 3 * 1.35, abs=0.05)
+    # from READY's rise at 52.5 us to the end of the read
+    assert float(figures["ready_error_pa"]) == pytest.approx(4 + 7 + 3 * 1.35, abs=0.05)
+    assert float(figures["boost_lead_us"]) == pytest.approx(8.5, abs=1e-6)
+    assert float(figures["ready_us"]) == pytest.approx(42.5, abs=1e-6)
+
+
+def test_wake_error_at_ready_sees_the_step(tmp_path):
+    # READY rises after BOOST's fall but before the step that the fall makes at 51.5 us: the figure from
+    # READY's rise holds the residual before the step
+    write_wake(tmp_path, 9e-12, -8e-12, 0)
+    (tmp_path / "timing.txt").write_text("1e-05 1.75e-05 5.14e-05 5.145e-05\n")
+    code, figures = run_post(tmp_path, "wake")
+    assert code == 0
+    assert float(figures["error_pa"]) == pytest.approx(1, abs=0.05)
+    assert float(figures["ready_error_pa"]) == pytest.approx(9, abs=0.05)
 
 
 def test_wake_refuses_boost_inside_the_read(tmp_path):
     write_wake(tmp_path, 0, 0, 0)
-    (tmp_path / "timing.txt").write_text("1e-05 1.75e-05 6.1e-05\n")
+    (tmp_path / "timing.txt").write_text("1e-05 1.75e-05 6.1e-05 6.2e-05\n")
+    code, figures = run_post(tmp_path, "wake")
+    assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("ready", ["5.1e-05", "6.6e-05"])
+def test_wake_refuses_ready_out_of_turn(tmp_path, ready):
+    # before BOOST's fall, or after the read has ended
+    write_wake(tmp_path, 0, 0, 0)
+    (tmp_path / "timing.txt").write_text(f"1e-05 1.75e-05 5.15e-05 {ready}\n")
+    code, figures = run_post(tmp_path, "wake")
+    assert code != 0 and not figures
+
+
+def test_wake_refuses_the_old_timing_row(tmp_path):
+    write_wake(tmp_path, 0, 0, 0)
+    (tmp_path / "timing.txt").write_text("1e-05 1.75e-05 5.15e-05\n")
     code, figures = run_post(tmp_path, "wake")
     assert code != 0 and not figures
