@@ -108,16 +108,29 @@ def _crossing(freq, level_db, target_db, start, step):
     return None
 
 
-def corners(freq, magnitude, f_ref):
-    """Lower and upper -3 dB frequencies of a band-pass response, relative to its value at f_ref."""
+def _level_db(freq, magnitude):
     freq = _rising(freq, "frequency")
-    magnitude = np.abs(np.asarray(magnitude, dtype=float))
+    magnitude = np.abs(np.asarray(magnitude))
     if magnitude.shape != freq.shape or np.any(magnitude <= 0):
         raise MeasureError("the magnitude must be positive at every frequency")
-    if not freq[0] <= f_ref <= freq[-1]:
-        raise MeasureError(f"{f_ref:g} Hz is outside the sweep")
-    level = 20 * np.log10(magnitude)
-    ref_db = float(np.interp(math.log(f_ref), np.log(freq), level))
+    return freq, 20 * np.log10(magnitude)
+
+
+def _db_at(freq, level, f):
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasureError(f"{f:g} Hz is outside the sweep")
+    return float(np.interp(math.log(f), np.log(freq), level))
+
+
+def magnitude_at(freq, response, f):
+    """|response| at f, interpolated in dB against log frequency; response may be complex."""
+    return 10 ** (_db_at(*_level_db(freq, response), f) / 20)
+
+
+def corners(freq, magnitude, f_ref):
+    """Lower and upper -3 dB frequencies of a band-pass response, relative to its value at f_ref."""
+    freq, level = _level_db(freq, magnitude)
+    ref_db = _db_at(freq, level, f_ref)
     middle = int(np.searchsorted(freq, f_ref))
     low = _crossing(freq, level, ref_db - 3.0103, min(middle, len(freq) - 1), -1)
     high = _crossing(freq, level, ref_db - 3.0103, max(middle - 1, 0), +1)

@@ -11,6 +11,7 @@ from lizard_ohm import measure
 Z_T = 10e6            # the specification divides input-referred figures by 10 MOhm
 NOISE_BAND = (1e3, 100e3)
 REFERENCE_HZ = 100e3
+REFERENCE_LABEL = "100khz"
 # blocks of the noise breakdown, by the first instance name in this order that a device's path holds;
 # the extracted core's transistors carry their schematic paths, and those that matched none count as drawn_core
 NOISE_BLOCKS = {"xota": "csa", "xservo": "servo", "xreset": "reset_switch", "xdiff": "differentiator",
@@ -18,6 +19,8 @@ NOISE_BLOCKS = {"xota": "csa", "xservo": "servo", "xreset": "reset_switch", "xdi
                 "rvcm": "vcm_source", "rop": "operating_point_aid", "xcore": "drawn_core"}
 RANGE_LIMIT_V = 0.05        # CSAOUT off VCM by this much: the servo no longer holds the pore current
 WAKE_READ = (50e-6, 55e-6)   # read window after the release of PD
+C_INT = 200e-15
+SUPPLY_POINTS = {"1khz": 1e3, "10khz": 10e3, "100khz": 100e3, "1mhz": 1e6}
 
 
 def _folder():
@@ -70,6 +73,22 @@ def wake(folder):
             "ready_error_pa": at_ready * 1e12}
 
 
+def psr(folder):
+    # each supply pin driven alone by 1 V: OUT, CSAOUT and IN against it
+    figures = {}
+    for pin in ("vdd", "vss"):
+        freq, *columns = measure.read_table(folder / f"psr_{pin}.txt", 7).T
+        out, csaout, node_in = (columns[k] + 1j * columns[k + 1] for k in (0, 2, 4))
+        for label, f in SUPPLY_POINTS.items():
+            figures[f"{pin}_{label}_na_v"] = measure.magnitude_at(freq, out, f) / Z_T * 1e9
+        for label, f in SUPPLY_POINTS.items():
+            figures[f"{pin}_csaout_{label}_db"] = 20 * np.log10(measure.magnitude_at(freq, csaout, f))
+        figures[f"{pin}_in_{REFERENCE_LABEL}_db"] = 20 * np.log10(measure.magnitude_at(freq, node_in, REFERENCE_HZ))
+        # charge into IN lands on C_int, so CSAOUT's share of the pin at 100 kHz reads as a capacitance to IN
+        figures[f"{pin}_coupling_ff"] = measure.magnitude_at(freq, csaout, REFERENCE_HZ) * C_INT * 1e15
+    return figures
+
+
 def step(folder):
     time, out = measure.read_table(folder / "step.txt", 2).T
     edges = [float(word) for word in (folder / "edges.txt").read_text().split()]
@@ -115,8 +134,8 @@ def main(argv):
     return 0
 
 
-OPERATING_POINT_BENCHES = ("noise", "ac", "loop", "servo")
-FIGURES = {"noise": noise, "ac": ac, "loop": loop, "wake": wake, "step": step, "servo": servo}
+OPERATING_POINT_BENCHES = ("noise", "ac", "loop", "servo", "psr")
+FIGURES = {"noise": noise, "ac": ac, "loop": loop, "wake": wake, "step": step, "servo": servo, "psr": psr}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
