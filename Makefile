@@ -1,13 +1,14 @@
 # Lizard-Ohm builds, tests and sweeps
 CONFIG := signoff/lizard_ohm.toml
 PYTHON_EXE ?= python3
-TT_BENCHES := step ac noise active pd loop_csa loop_diff loop_servo servo offset wake model seq_bench seq_reset flow
+TT_BENCHES := step ac noise active pd loop_csa loop_diff loop_servo servo offset wake psr model seq_bench seq_reset flow
 CROSSINGS := sf fs ff_hot_low ss_cold_high ss_bcs_passives ff_wcs_passives
-CROSSING_BENCHES := loop_csa loop_diff servo pd ac wake
+CROSSING_BENCHES := loop_csa loop_diff servo pd ac wake psr
 LEAKAGES := -1n,-0.3n,0,0.3n,1n
+PD_PHASES := 0.02,0.25,0.5,0.75,0.98
 CORE_SCHEMATICS := spice/csa_core.spice spice/csa_ota.spice spice/servo.spice spice/reset_switch.spice
 
-.PHONY: all rtl layout extract flow model test seq tt signoff crossings wake-sweep record clean
+.PHONY: all rtl layout extract flow model test seq tt signoff crossings wake-sweep supply-step record clean
 
 all: rtl extract flow model
 
@@ -55,7 +56,8 @@ tt: all
 signoff: all
 	signoff run $(CONFIG)
 
-# outside CI: each block's shortest bench at the crossings, and the wake-up over the leakage range
+# outside CI: each block's shortest bench at the crossings, and the wake-up over the leakage range and
+# the phase of PD's release against CLK
 crossings: all
 	mkdir -p build
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -63,8 +65,16 @@ crossings: all
 
 wake-sweep: all
 	mkdir -p build
-	for corner in tt ff_hot; do \
+	for corner in tt ss_cold ff_hot; do \
 	    signoff sim $(CONFIG) wake --corner $$corner --samples 0 --at ileak=$(LEAKAGES); done 2>&1 | tee build/wake_sweep.log
+	for corner in tt ss_cold; do \
+	    signoff sim $(CONFIG) wake --corner $$corner --samples 0 --at ileak=-1n,1n --at pd_phase=$(PD_PHASES); \
+	done 2>&1 | tee -a build/wake_sweep.log
+
+# outside CI: a 10 mV step with 1 us edges on the channel's VDD pin at typical
+supply-step: all
+	mkdir -p build
+	signoff sim $(CONFIG) supply_step --corner tt 2>&1 | tee build/supply_step.log
 
 # outside CI: 20 ms of translocation steps on the model, with the parameters of the model bench at typical
 record: model extract

@@ -217,6 +217,21 @@ def step_size(time, signal, t_edge, before=(-2e-6, -0.2e-6), after=(1e-6, 3e-6))
     return values[1] - values[0]
 
 
+def deviation_after(time, signal, t_edge, before, after):
+    """Largest |signal - line| over t_edge + after, and its mean over the last tenth of that window,
+    with the line fitted over t_edge + before and carried on, so that a slow drift is not counted."""
+    time = _rising(time, "time")
+    signal = np.asarray(signal, dtype=float)
+    fitted = (time >= t_edge + before[0]) & (time <= t_edge + before[1])
+    inside = (time >= t_edge + after[0]) & (time <= t_edge + after[1])
+    if fitted.sum() < 3 or inside.sum() < 10:
+        raise MeasureError(f"too few points around the edge at {t_edge:g} s")
+    slope, offset = np.polyfit(time[fitted] - t_edge, signal[fitted], 1)
+    deviation = signal[inside] - (offset + slope * (time[inside] - t_edge))
+    tail = time[inside] >= t_edge + after[1] - (after[1] - after[0]) / 10
+    return float(np.abs(deviation).max()), float(deviation[tail].mean())
+
+
 def following_range(current, deviation, limit):
     """How far a DC sweep of the pore current goes each way from zero while |deviation| <= limit.
 

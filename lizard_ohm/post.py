@@ -89,6 +89,20 @@ def psr(folder):
     return figures
 
 
+def supply_step(folder):
+    # OUT against its own drift before each edge of the step on VDD, over the 20 us after the edge
+    time, out = measure.read_table(folder / "supply_step.txt", 2).T
+    edges = [float(word) for word in (folder / "edges.txt").read_text().split()]
+    if len(edges) != 2:
+        raise measure.MeasureError("edges.txt must hold the rise and the fall of the step")
+    figures = {}
+    for label, t_edge in zip(("rise", "fall"), edges):
+        peak, settled = measure.deviation_after(time, out, t_edge, before=(-5e-6, -0.1e-6), after=(0.0, 20e-6))
+        figures[f"{label}_error_pa"] = peak / Z_T * 1e12
+        figures[f"{label}_settled_pa"] = settled / Z_T * 1e12
+    return {"error_pa": max(figures["rise_error_pa"], figures["fall_error_pa"])} | figures
+
+
 def step(folder):
     time, out = measure.read_table(folder / "step.txt", 2).T
     edges = [float(word) for word in (folder / "edges.txt").read_text().split()]
@@ -135,7 +149,8 @@ def main(argv):
 
 
 OPERATING_POINT_BENCHES = ("noise", "ac", "loop", "servo", "psr")
-FIGURES = {"noise": noise, "ac": ac, "loop": loop, "wake": wake, "step": step, "servo": servo, "psr": psr}
+FIGURES = {"noise": noise, "ac": ac, "loop": loop, "wake": wake, "step": step, "servo": servo, "psr": psr,
+           "supply_step": supply_step}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -135,3 +135,52 @@ def test_wake_refuses_the_old_timing_row(tmp_path):
     (tmp_path / "timing.txt").write_text("1e-05 1.75e-05 5.15e-05\n")
     code, figures = run_post(tmp_path, "wake")
     assert code != 0 and not figures
+
+
+def write_supply(path, corner_hz, gain):
+    # a first-order high-pass from the pin to each node, OUT, CSAOUT and IN, scaled by gain
+    freq = np.logspace(2, 7, 101)
+    response = 1j * freq / corner_hz / (1 + 1j * freq / corner_hz)
+    columns = [response * g for g in gain]
+    path.write_text("".join(f"{f:.9e} " + " ".join(f"{c[k].real:.9e} {c[k].imag:.9e}" for c in columns) + "\n"
+                            for k, f in enumerate(freq)))
+
+
+def test_psr_reads_each_pin(tmp_path):
+    # OUT at 0.5 V/V from VDD and 2 V/V from VSS far above 1 kHz; CSAOUT at 0.5 V/V; IN at 0.01 V/V
+    write_supply(tmp_path / "psr_vdd.txt", 1e3, (0.5, 0.5, 0.01))
+    write_supply(tmp_path / "psr_vss.txt", 1e3, (2.0, 0.5, 0.01))
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    code, figures = run_post(tmp_path, "psr")
+    assert code == 0
+    assert float(figures["vdd_100khz_na_v"]) == pytest.approx(50, rel=1e-3)
+    assert float(figures["vss_100khz_na_v"]) == pytest.approx(200, rel=1e-3)
+    # 1 kHz sits on the corner: 3 dB down
+    assert float(figures["vdd_1khz_na_v"]) == pytest.approx(50 / math.sqrt(2), rel=0.01)
+    assert float(figures["vdd_csaout_1mhz_db"]) == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert float(figures["vdd_in_100khz_db"]) == pytest.approx(-40, abs=0.01)
+    assert float(figures["vdd_coupling_ff"]) == pytest.approx(100, rel=1e-3)
+
+
+def test_psr_fails_without_its_vss_run(tmp_path):
+    write_supply(tmp_path / "psr_vdd.txt", 1e3, (0.5, 0.5, 0.01))
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    code, figures = run_post(tmp_path, "psr")
+    assert code != 0 and not figures
+
+
+def test_supply_step_reads_both_edges(tmp_path):
+    # 3 nA at the rise and -2 nA at the fall, each decaying in 2 us to a fifth of a pA per pA
+    time = np.linspace(0, 230e-6, 23001)
+    out = np.full_like(time, 0.6)
+    for t_edge, size in ((150e-6, 3e-9), (190e-6, -2e-9)):
+        after = np.clip(time - t_edge, 0, None)
+        out += np.where(time >= t_edge, size * 10e6 * (0.8 * np.exp(-after / 2e-6) + 0.2), 0)
+    (tmp_path / "supply_step.txt").write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, out)))
+    (tmp_path / "edges.txt").write_text("150e-6 190e-6\n")
+    code, figures = run_post(tmp_path, "supply_step")
+    assert code == 0
+    assert float(figures["rise_error_pa"]) == pytest.approx(3000, rel=0.01)
+    assert float(figures["fall_error_pa"]) == pytest.approx(2000, rel=0.02)
+    assert float(figures["error_pa"]) == pytest.approx(3000, rel=0.01)
+    assert float(figures["rise_settled_pa"]) == pytest.approx(600, rel=0.01)

@@ -316,3 +316,21 @@ def test_operating_point_from_the_transient_fallback_is_refused():
     measure.settled_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "run.log")
     with pytest.raises(measure.MeasureError, match="run.log"):
         measure.settled_operating_point("Warning: source stepping failed\nNote: Transient op started\n", "run.log")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_deviation_after_an_edge_removes_drift(sign):
+    # a kick of 3 mV decaying in 2 us, leaving 0.5 mV, on a drift of 1 mV per 10 us
+    time = np.linspace(0, 60e-6, 6001)
+    after = np.clip(time - 30e-6, 0, None)
+    kick = np.where(time >= 30e-6, 3e-3 * np.exp(-after / 2e-6) + 0.5e-3 * (1 - np.exp(-after / 2e-6)), 0)
+    signal = 0.6 + 100 * time + sign * kick
+    peak, settled = measure.deviation_after(time, signal, 30e-6, before=(-5e-6, -0.1e-6), after=(0, 20e-6))
+    assert peak == pytest.approx(3e-3, rel=0.01)
+    assert settled == pytest.approx(sign * 0.5e-3, rel=0.02)
+
+
+def test_deviation_after_refuses_an_edge_outside_the_run():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.deviation_after(time, np.zeros_like(time), 30e-6, before=(-5e-6, -0.1e-6), after=(0, 20e-6))
