@@ -2,9 +2,11 @@
 // While PD is high it holds RST and BOOST high and READY low, and an integrated clock gate stops
 // the clock to everything but the two-flop synchroniser, which is all that toggles in power-down.
 // Once the synchroniser has seen PD low on two edges, a counter releases RST after RST_CYCLES and
-// BOOST after BOOST_CYCLES, and raises READY one cycle after BOOST's fall, once the transient of that
-// fall at OUT is over, so OUT is valid from READY's rise; the clock is then gated off.
-// At 1 MHz BOOST falls 47 to 48 us and READY rises 48 to 49 us after PD's release, by its phase.
+// BOOST after BOOST_CYCLES, and raises READY after READY_CYCLES, one cycle after BOOST's fall. The
+// clock is then gated off.
+// At 1 MHz BOOST falls 47 to 48 us and READY rises 48 to 49 us after PD's release, by its phase
+// against CLK. The 1 us between them outlasts the transient that BOOST's fall leaves at OUT, so OUT
+// is valid from READY's rise at that clock.
 `timescale 1ns / 1ps
 
 module wake_seq #(

@@ -1,14 +1,15 @@
 // Self-checking testbench of the wake-up sequencer, run at the 100 MHz sign-off clock and at the 1 MHz bench clock.
 // We sample the outputs and the gated clock 1 ps after every clock edge and compare them with the levels that the
 // count of edges since PD's fall calls for, so every count is checked on both sides of its edge.
-// At 1 MHz a reduced model of the servo reads the channel's error 50 us after the release, for the sequencer and for
-// copies of it with wrong counts, which the model must reject.
+// At 1 MHz the channel is read 50 us after the release, through a reduced model of the servo and the times of BOOST's
+// fall and READY's rise, for the sequencer and for copies of it with wrong counts, which the read must refuse.
 `timescale 1ns / 1ps
 
 // Servo error after a wake-up, input-referred
 module channel_model (
     input logic rst,
-    input logic boost
+    input logic boost,
+    input logic ready
 );
 
     // We take the envelope 2 I exp(-K w1 t / 2) of the boosted loop for 1 nA of leakage, at the slowest corner's
@@ -20,15 +21,19 @@ module channel_model (
 
     realtime rst_fall = -1.0;
     realtime boost_fall = -1.0;
+    realtime ready_rise = -1.0;
 
     always @(posedge rst) begin
         rst_fall = -1.0;
         boost_fall = -1.0;
+        ready_rise = -1.0;
     end
 
     always @(negedge rst) rst_fall = $realtime;
 
     always @(negedge boost) boost_fall = $realtime;
+
+    always @(posedge ready) ready_rise = $realtime;
 
     function automatic real error_pa(input realtime now);
         realtime boosted_until;
@@ -44,8 +49,10 @@ module wake_seq_tb;
 
     localparam int SYNC_EDGES = 2;
     localparam int RST_CYCLES = 3;
-    localparam int BOOST_CYCLES = 48;
+    localparam int BOOST_CYCLES = 46;
+    localparam int READY_CYCLES = BOOST_CYCLES + 1;
     localparam realtime READ_NS = 50000.0;
+    localparam realtime BOOST_LEAD_NS = 2000.0;
     localparam real BUDGET_PA = 20.0;
     localparam realtime WATCHDOG_NS = 2.0e6;
 
@@ -66,19 +73,26 @@ module wake_seq_tb;
         .ready(ready)
     );
 
-    // copies with wrong counts, for the channel model alone
-    logic [2:0] late_ready, short_boost, long_reset;
-    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES + 1)) late_ready_sequencer (
-        .clk(clk), .pd(pd), .rst(late_ready[0]), .boost(late_ready[1]), .ready(late_ready[2]));
-    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(12)) short_boost_sequencer (
+    // copies with wrong counts, for the channel read alone
+    logic [2:0] long_boost, short_boost, long_reset, early_ready, late_ready;
+    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES + 1), .READY_CYCLES(READY_CYCLES + 1))
+        long_boost_sequencer (
+        .clk(clk), .pd(pd), .rst(long_boost[0]), .boost(long_boost[1]), .ready(long_boost[2]));
+    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(12), .READY_CYCLES(13)) short_boost_sequencer (
         .clk(clk), .pd(pd), .rst(short_boost[0]), .boost(short_boost[1]), .ready(short_boost[2]));
-    wake_seq #(.RST_CYCLES(30), .BOOST_CYCLES(BOOST_CYCLES)) long_reset_sequencer (
+    wake_seq #(.RST_CYCLES(30), .BOOST_CYCLES(BOOST_CYCLES), .READY_CYCLES(READY_CYCLES)) long_reset_sequencer (
         .clk(clk), .pd(pd), .rst(long_reset[0]), .boost(long_reset[1]), .ready(long_reset[2]));
+    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES), .READY_CYCLES(BOOST_CYCLES)) early_ready_sequencer (
+        .clk(clk), .pd(pd), .rst(early_ready[0]), .boost(early_ready[1]), .ready(early_ready[2]));
+    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES), .READY_CYCLES(BOOST_CYCLES + 3)) late_ready_sequencer (
+        .clk(clk), .pd(pd), .rst(late_ready[0]), .boost(late_ready[1]), .ready(late_ready[2]));
 
-    channel_model channel (.rst(rst), .boost(boost));
-    channel_model late_ready_channel (.rst(late_ready[0]), .boost(late_ready[1]));
-    channel_model short_boost_channel (.rst(short_boost[0]), .boost(short_boost[1]));
-    channel_model long_reset_channel (.rst(long_reset[0]), .boost(long_reset[1]));
+    channel_model channel (.rst(rst), .boost(boost), .ready(ready));
+    channel_model long_boost_channel (.rst(long_boost[0]), .boost(long_boost[1]), .ready(long_boost[2]));
+    channel_model short_boost_channel (.rst(short_boost[0]), .boost(short_boost[1]), .ready(short_boost[2]));
+    channel_model long_reset_channel (.rst(long_reset[0]), .boost(long_reset[1]), .ready(long_reset[2]));
+    channel_model early_ready_channel (.rst(early_ready[0]), .boost(early_ready[1]), .ready(early_ready[2]));
+    channel_model late_ready_channel (.rst(late_ready[0]), .boost(late_ready[1]), .ready(late_ready[2]));
 
     // clock, which stops at its present level while clock_running is low
     initial forever begin
@@ -94,12 +108,13 @@ module wake_seq_tb;
 
     // edges since PD's last fall
     int edges = 0;
-    realtime clk_change = 0.0, pd_rise = 0.0;
+    realtime clk_change = 0.0, pd_rise = 0.0, pd_fall = 0.0;
 
     always @(posedge clk) if (!pd) edges++;
     always @(clk) clk_change = $realtime;
     always @(pd) edges = 0;
     always @(posedge pd) pd_rise = $realtime;
+    always @(negedge pd) pd_fall = $realtime;
 
     // changes of the outputs and of the gated clock between samples
     function automatic string name_of(input int index);
@@ -136,10 +151,10 @@ module wake_seq_tb;
 
     task automatic sample(input bit at_rise);
         logic [3:0] expected;
-        if (at_rise) pulse_expected = !pd && edges > SYNC_EDGES && edges <= SYNC_EDGES + BOOST_CYCLES;
+        if (at_rise) pulse_expected = !pd && edges > SYNC_EDGES && edges <= SYNC_EDGES + READY_CYCLES;
         expected[0] = pd || edges < SYNC_EDGES + RST_CYCLES;
         expected[1] = pd || edges < SYNC_EDGES + BOOST_CYCLES;
-        expected[2] = !expected[1];
+        expected[2] = !pd && edges >= SYNC_EDGES + READY_CYCLES;
         expected[3] = clk && pulse_expected;
 
         for (int i = 0; i < 4; i++) begin
@@ -196,23 +211,65 @@ module wake_seq_tb;
         if (boost_fall - release_edge != BOOST_CYCLES)
             fail($sformatf("BOOST was high for %0d cycles after the release, not %0d",
                            boost_fall - release_edge, BOOST_CYCLES));
-        if (ready_rise != boost_fall)
-            fail($sformatf("READY rose on edge %0d and BOOST fell on edge %0d", ready_rise, boost_fall));
-        if (pulses != BOOST_CYCLES)
-            fail($sformatf("%0d gated clock pulses in the wake-up, not %0d", pulses, BOOST_CYCLES));
+        if (ready_rise - release_edge != READY_CYCLES)
+            fail($sformatf("READY rose %0d cycles after the release, not %0d", ready_rise - release_edge, READY_CYCLES));
+        if (ready_rise != boost_fall + 1)
+            fail($sformatf("BOOST fell on edge %0d and READY rose on edge %0d, not on the next one",
+                           boost_fall, ready_rise));
+        if (pulses != READY_CYCLES)
+            fail($sformatf("%0d gated clock pulses in the wake-up, not %0d", pulses, READY_CYCLES));
     endtask
 
-    // read 50 us after PD's fall: READY high and the error within budget, for the right counts only
-    task automatic read_channel();
-        if (!ready || channel.error_pa($realtime) > BUDGET_PA)
-            fail($sformatf("channel read with READY %b and an error of %0.1f pA, over %0.1f pA",
-                           ready, channel.error_pa($realtime), BUDGET_PA));
-        if (late_ready[2] === 1'b1 && late_ready_channel.error_pa($realtime) <= BUDGET_PA)
-            fail("the channel model accepts BOOST one cycle longer");
+    // rules of the read
+    // A time of -1 is an event that has not happened in this wake-up.
+    function automatic bit boost_in_time(input realtime boost_fall);
+        return boost_fall >= 0 && boost_fall - pd_fall <= READ_NS - BOOST_LEAD_NS;
+    endfunction
+
+    function automatic bit ready_in_time(input realtime ready_rise);
+        return ready_rise >= 0 && ready_rise - pd_fall <= READ_NS;
+    endfunction
+
+    // READY must rise at least a cycle after BOOST's fall, because the fall leaves a transient on OUT
+    function automatic bit ready_after_boost(input realtime boost_fall, input realtime ready_rise);
+        return boost_fall >= 0 && ready_rise >= 0 && ready_rise - boost_fall >= period;
+    endfunction
+
+    function automatic string since_release(input realtime moment);
+        if (moment < 0) return "missing";
+        return $sformatf("at %0.4f us", (moment - pd_fall) / 1000.0);
+    endfunction
+
+    // read 50 us after PD's fall
+    // The right counts pass every rule, and each copy with wrong counts must fail the rule aimed at it.
+    task automatic read_channel(input real phase);
+        real error = channel.error_pa($realtime);
+        string boost_fall = since_release(channel.boost_fall);
+        string ready_rise = since_release(channel.ready_rise);
+
+        $display("PD released at phase %0.4f of 1 MHz: BOOST's fall %s, READY's rise %s, %0.2f pA at the read",
+                 phase, boost_fall, ready_rise, error);
+        if (!ready || error > BUDGET_PA)
+            fail($sformatf("channel read with READY %b and an error of %0.1f pA, budget %0.1f pA", ready, error, BUDGET_PA));
+        if (!boost_in_time(channel.boost_fall))
+            fail($sformatf("PD released at phase %0.4f: BOOST's fall %s, less than %0.1f us before the read",
+                           phase, boost_fall, BOOST_LEAD_NS / 1000.0));
+        if (!ready_in_time(channel.ready_rise))
+            fail($sformatf("PD released at phase %0.4f: READY's rise %s, not by the read", phase, ready_rise));
+        if (!ready_after_boost(channel.boost_fall, channel.ready_rise))
+            fail($sformatf("PD released at phase %0.4f: BOOST's fall %s and READY's rise %s, not a cycle later",
+                           phase, boost_fall, ready_rise));
+
+        if (boost_in_time(long_boost_channel.boost_fall))
+            fail("the read accepts BOOST one cycle longer");
         if (short_boost[2] === 1'b1 && short_boost_channel.error_pa($realtime) <= BUDGET_PA)
             fail("the channel model accepts BOOST 12 cycles long");
         if (long_reset[2] === 1'b1 && long_reset_channel.error_pa($realtime) <= BUDGET_PA)
             fail("the channel model accepts RST 30 cycles long");
+        if (ready_after_boost(early_ready_channel.boost_fall, early_ready_channel.ready_rise))
+            fail("the read accepts READY rising with BOOST's fall");
+        if (late_ready[2] === 1'b1 || ready_in_time(late_ready_channel.ready_rise))
+            fail("the read accepts READY three cycles after BOOST's fall");
     endtask
 
     // stimulus helpers, PD moving at a fraction of the period after a rising edge
@@ -237,10 +294,10 @@ module wake_seq_tb;
     task automatic wake_up(input real phase);
         set_pd(1'b0, phase);
         fork
-            cycles(SYNC_EDGES + BOOST_CYCLES + 4);
+            cycles(SYNC_EDGES + READY_CYCLES + 4);
             if (period >= 1000.0) begin
                 #(READ_NS);
-                read_channel();
+                read_channel(phase);
             end
         join
         check_counts();
@@ -256,7 +313,9 @@ module wake_seq_tb;
     endtask
 
     // scenarios
-    real phases[5] = '{0.25, 0.75, 0.02, 0.98, 0.55};
+    // A phase of 0.0002 is the closest to a rising edge that both clocks allow, because at 100 MHz it is 2 ps, one
+    // time step after the sample. At 1 MHz it gives the latest BOOST and READY.
+    real phases[6] = '{0.25, 0.75, 0.02, 0.98, 0.55, 0.0002};
 
     task automatic scenarios();
         // PD held high
@@ -308,10 +367,10 @@ module wake_seq_tb;
         pulse_pd(1'b1, 0.6, 0.3);
         cycles(SYNC_EDGES + 30);
         pulse_pd(1'b1, 0.8, 0.4);
-        cycles(SYNC_EDGES + BOOST_CYCLES + 4);
+        cycles(SYNC_EDGES + READY_CYCLES + 4);
         check_counts();
         pulse_pd(1'b1, 0.6, 0.2);
-        cycles(SYNC_EDGES + BOOST_CYCLES + 4);
+        cycles(SYNC_EDGES + READY_CYCLES + 4);
         check_counts();
         set_pd(1'b1, 0.25);
         cycles(3);
