@@ -1,7 +1,7 @@
 * Lizard-Ohm wake: output error 50 us after power-down is released, with the sequencer co-simulated
 * PD is released 20 ns after a CLK rising edge (CLK rises at 0.5 us and every microsecond after),
 * the phase at which BOOST falls latest; make wake-sweep moves pd_phase over the period.
-.param ileak=1n pd_phase=0.02 t_release={9.5u + pd_phase * 1u}
+.param ileak=1n pd_phase=0.02 t_release={pd_phase * 1u + 9.5u}
 * tight tolerance: the wake-up error is read at a few hundred microvolts on OUT
 .option reltol=1e-4
 .option klu
