@@ -177,3 +177,23 @@ Layout
 
 The script's first cuts met these design rules: via and contact cuts snapped edge by edge came out 0.195 um and 0.165 um wide (V1.a, CntB), so cuts are snapped by their centre; short pads, straps and gate bars broke the minimum areas of Metal1 to Metal3; 0.15 um devices leave too little Metal1 for a via's end cap; PMOS rows more than 20 um from an N-well tie broke LU.a; and rhigh segments of unequal length under one SalBlock broke Sal.e and Rhi.d.
 A spine placed outside the span of its pieces stretched one gate bar into another's, so spines now prefer a slot inside that span.
+
+A supply step through a series source
+-------------------------------------
+
+The first supply-step deck put a 10 mV PWL source in series between the bench's supply and the channel's VDD pin.
+ngspice stopped at 0.5 us, during the power-up ramp, with 'timestep too small' on OUT.
+The channel's pin now has a PWL source of its own to ground, ramped up with the others and then stepped, and the run completes.
+
+A sweep parameter that signoff did not see
+------------------------------------------
+
+The first wake bench with a phase parameter computed PD's release as ``{9.5u + pd_phase * 1u}``, and ``signoff sim --at pd_phase=...`` refused it as a parameter that the deck never uses.
+signoff looks for the parameter at the start of a brace expression, so the release is now written ``{pd_phase * 1u + 9.5u}``.
+
+The cost of READY's own count
+-----------------------------
+
+READY one cycle after BOOST's fall, as a count of its own, turned the one comparison at 48 into two at 46 and 47.
+The routed sequencer grew from 38 to 44 cells, and the power-down current at ff_hot from 431.8 to 446.1 nA (logic 325.5 to 339.7 nA, pd bench on the extracted core with the logic as cells, on the sequencer's branch before it was merged).
+A register that delays BOOST's complement by one cycle would save about 9 nA, but READY would then lose the count that the sequencer's testbench checks, so the count stays and the row holds with 54 nA to spare.
