@@ -54,11 +54,14 @@ RESET_NETS = {"VDD": "VDD", "VSS": "VSS", "IN": "IN", "CSAOUT": "CSAOUT", "VCM":
 RESET_GAP = 4.0
 
 # servo floorplan
-SWITCHING = ["BOOST", "boost_b", "RST", "rst_b", "boost_late", "boost_late_b"]
+# The RST columns sit at the far end from boost_late_b. The start-up switches' wires leave from there to the
+# integral branch's loads, and beside boost_late_b one of them picked up 1.3 fF, which kicked the fixed share's
+# source copy by 14 % at BOOST's fall.
+SWITCHING = ["boost_late", "boost_late_b", "BOOST", "boost_b", "RST", "rst_b"]
 QUIET = ["sink_mirror", "source_mirror", "gate_n", "hold", "integ", "control", "extra", "CSAOUT"]
 LOGIC_PITCH = 1.8
 MIRROR_ROWS_N, MIRROR_ROWS_P = 4, 8
-SEGMENT = 7.0
+SEGMENT = 14.0
 
 
 def snap(value):
@@ -1014,6 +1017,52 @@ def draw_servo(layout, kit):
     ports, devices = read_subckt("servo")
     folded(devices)
 
+    # R_b is rhigh and rppd in series: one serpentine row whose groups each keep their own material
+    class Material:
+        def __init__(self, kit, model):
+            self.kit, self.model = kit, model
+
+        def cell(self, name, **params):
+            return self.kit.cell(self.model, **params)
+
+        def boxes(self, cell, spec):
+            return self.kit.boxes(cell, spec)
+
+    class Resistors(Serpentine):
+        def plan(self, kit):
+            self.places, self.bridges, self.pins, self.spans, self.models = [], [], [], [], []
+            offset, heads = 0.0, []
+            for group in self.groups:
+                model = self.devices[group[0]]["model"]
+                part = Serpentine(self.name, self.devices, [group], self.segment)
+                part.plan(Material(kit, model))
+                self.places += [(cell, x + offset) for cell, x in part.places]
+                self.bridges += [(x0 + offset, y0, x1 + offset, y1) for x0, y0, x1, y1 in part.bridges]
+                self.pins += [pin.shifted(offset, 0) for pin in part.pins]
+                self.spans += [(x0 + offset, x1 + offset, length) for x0, x1, length in part.spans]
+                self.models += [model] * len(part.spans)
+                heads += [part.head_low, part.head_high]
+                self.width = offset + part.width
+                offset += part.width + 2 * RES_PITCH + 0.5
+            self.length = self.top = max(span[2] for span in self.spans)
+            self.slots = []
+            self.head_low, self.head_high = min(heads), max(heads)
+
+        def draw(self, canvas, dx, dy):
+            for cell, x in self.places:
+                canvas.place(cell, x + dx, dy)
+            for x0, y0, x1, y1 in self.bridges:
+                canvas.box(METAL[1], x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+            for (x0, x1, length), model in zip(self.spans, self.models):
+                x0, x1 = x0 + dx, x1 + dx
+                if model == "rhigh":
+                    for spec in (PSD, NSD, EXTBLOCK):
+                        canvas.box(spec, x0 - 0.2, dy - 0.61, x1 + 0.2, dy + length + 0.61)
+                else:
+                    canvas.box(PSD, x0 - 0.18, dy - 0.61, x1 + 0.18, dy + length + 0.61)
+                    canvas.box(EXTBLOCK, x0 - 0.2, dy - 0.61, x1 + 0.2, dy + length + 0.61)
+                canvas.box(SALBLOCK, x0 - 0.2, dy, x1 + 0.2, dy + length)
+
     def matched(*names):
         return [(name, devices[name]["ng"], "s") for name in names]
 
@@ -1083,8 +1132,9 @@ def draw_servo(layout, kit):
         MosRow("long_1", devices, "nmos", [("Xint_sink_cascode", 1, "d")] + matched("Xint_flip_cascode")),
         MosRow("long_0", devices, "nmos", matched("Xint_flip", "Xint_sink")),
         MosRow("long_2", devices, "nmos", matched("Xint_cascode_diode", "Xint_pcascode_sink") + pulls("int_cascode")),
-        Serpentine("resistors", devices, [("Xboost_resistor", "hold", "hold_plate"),
-                                          ("Xgm_degeneration", "gm_source_a", "gm_source_b")], SEGMENT),
+        Resistors("resistors", devices, [("Xboost_resistor_high", "hold", "boost_middle"),
+                                         ("Xboost_resistor_poly", "boost_middle", "hold_plate"),
+                                         ("Xgm_degeneration", "gm_source_a", "gm_source_b")], SEGMENT),
         TapRow("substrate_pairs", "ptap1"),
         MosRow("pair_0", devices, "nmos", pair_rows[0]),
         MosRow("pair_1", devices, "nmos", pair_rows[1], shares_bar=True),

@@ -78,6 +78,16 @@ Xint_flip_cascode int_flip int_cascode_gate int_flip_low VSS sg13_lv_nmos w=0.57
 Xint_flip int_flip_low int_flip VSS VSS sg13_lv_nmos w=0.57u l=36u      $ 70 nA/sq, V_GS near 0.1 V at ff_hot
 Xint_sink_cascode integ int_cascode_gate int_sink_low VSS sg13_lv_nmos w=0.57u l=36u $ matches int_flip_cascode
 Xint_sink int_sink_low int_flip VSS VSS sg13_lv_nmos w=0.57u l=36u      $ matches int_flip
+* start-up from the steered pair's nodes while RST is high
+* At 2 nA a side the loads come down from VDD and the flip diode up from VSS in about 40 us at ss_cold, and
+* until the flip is up the source copy alone feeds C_s: an offset of up to 2 nA that drifted under the boosted
+* loop and left about 5 pA at IN when BOOST fell. While RST is high each node is held at its twin in the
+* steered pair, which runs at about the same current density and settles within 2 us, so the branch starts
+* within a few tens of mV of its operating point. Once RST falls the switches sit with their gates beyond the
+* rails, so they leak nothing into the branch.
+Xint_load_in_start int_load_in rst_b extra_load_in VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
+Xint_load_ref_start int_load_ref rst_b extra_load_ref VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
+Xint_flip_start int_flip RST extra_flip VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch, extra_flip is 80 mV higher at ss_cold
 
 * cascode gates of the integral branches, about 0.1 V beyond the cascodes' own V_GS, so that the copies keep
 * working with the hold node 0.35 V either side of VCM at ss_cold. Each diode copies a cascode at 18 times
@@ -105,10 +115,10 @@ Xextra_load_in_pd_0 extra_load_in PDB extra_load_in_pd_1 VDD sg13_lv_pmos w=0.3u
 Xextra_load_in_pd_1 extra_load_in_pd_1 PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 Xextra_load_ref_pd_0 extra_load_ref PDB extra_load_ref_pd_1 VDD sg13_lv_pmos w=0.3u l=0.13u $ power-down pull-up, stacked for leakage
 Xextra_load_ref_pd_1 extra_load_ref_pd_1 PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-Xextra_source extra_source_high extra_load_ref VDD VDD sg13_lv_pmos w=8.55u l=1u $ sets (K^2 - 1) G_i
-Xextra_source_cascode extra extra_pcascode_gate extra_source_high VDD sg13_lv_pmos w=8.55u l=1u $ output resistance far above R_b
-Xextra_flip_source extra_flip_high extra_load_in VDD VDD sg13_lv_pmos w=8.55u l=1u $ matches extra_source
-Xextra_flip_source_cascode extra_flip extra_pcascode_gate extra_flip_high VDD sg13_lv_pmos w=8.55u l=1u $ matches extra_source_cascode
+Xextra_source extra_source_high extra_load_ref VDD VDD sg13_lv_pmos w=9.2u l=1u $ sets (K^2 - 1) G_i
+Xextra_source_cascode extra extra_pcascode_gate extra_source_high VDD sg13_lv_pmos w=9.2u l=1u $ output resistance far above R_b
+Xextra_flip_source extra_flip_high extra_load_in VDD VDD sg13_lv_pmos w=9.2u l=1u $ matches extra_source
+Xextra_flip_source_cascode extra_flip extra_pcascode_gate extra_flip_high VDD sg13_lv_pmos w=9.2u l=1u $ matches extra_source_cascode
 Xextra_flip_cascode extra_flip extra_cascode_gate extra_flip_low VSS sg13_lv_nmos w=2u l=1u $ low-voltage cascode
 Xextra_flip extra_flip_low extra_flip VSS VSS sg13_lv_nmos w=2u l=1u $ diode for the sink copy
 Xextra_sink_cascode extra extra_cascode_gate extra_sink_low VSS sg13_lv_nmos w=2u l=1u $ matches extra_flip_cascode
@@ -139,7 +149,12 @@ Xpark_p_0 hold_plate PDB park_p_1 VDD sg13_lv_pmos w=2u l=0.13u          $ parks
 Xpark_p_1 park_p_1 PDB VCM VDD sg13_lv_pmos w=2u l=0.13u
 
 * C_s and the boost resistor R_b, which carries no current at balance
-Xboost_resistor hold hold_plate VSS rhigh w=0.5u l=393u b=0         $ R_b
+* R_b is part rhigh and part rppd. In rhigh alone it spread 2:1 from ss_cold (wcs, 0 C) to ff_hot (bcs, 70 C),
+* and the boosted zero 1/(R_b C_s) with it, from 0.19 to 0.37 of K w1. The boosted loop was then overdamped at
+* ss_cold, where its slow root of about 1.1e5 1/s set the wake-up, while a lower R_b took the margin at ff_hot.
+* With the rppd share the spread is 1.7:1, and the loop is near critical damping at ss_cold.
+Xboost_resistor_high hold boost_middle VSS rhigh w=0.5u l=238u b=0     $ 0.77 MOhm at tt, 20 segments of 11.9 um
+Xboost_resistor_poly boost_middle hold_plate VSS rppd w=0.5u l=655.2u b=0 $ 0.33 MOhm at tt, 48 segments of 13.65 um
 Xboost_short_n hold boost_late_b hold_plate VSS sg13_lv_nmos w=0.3u l=0.13u $ shorts R_b in the normal gear
 Xboost_short_p hold boost_late hold_plate VDD sg13_lv_pmos w=0.3u l=0.13u
 Xhold hold_plate VSS cap_cmim w=63u l=63u                                      $ C_s
