@@ -197,3 +197,39 @@ The cost of READY's own count
 READY one cycle after BOOST's fall, as a count of its own, turned the one comparison at 48 into two at 46 and 47.
 The routed sequencer grew from 38 to 44 cells, and the power-down current at ff_hot from 431.8 to 446.1 nA (logic 325.5 to 339.7 nA, pd bench on the extracted core with the logic as cells, on the sequencer's branch before it was merged).
 A register that delays BOOST's complement by one cycle would save about 9 nA, but READY would then lose the count that the sequencer's testbench checks, so the count stays and the row holds with 54 nA to spare.
+
+Boosted loop overdamped at the cold corner
+------------------------------------------
+
+With PD released at the latest phase the wake bench read 13.4 pA at ss_cold and -1 nA (extracted core, commit f125eed), over the 10 pA that the revised wake-up rule allows.
+R_b was all rhigh, which spread from 1.69 MOhm at ss_cold to 0.86 MOhm at ff_hot, so the boosted zero 1/(R_b C_s) fell to 0.19 of K w1 at ss_cold.
+The boosted loop was overdamped there, and its slow root (about 1.1e5 1/s) set the wake-up, while K w1 itself (about 4e5 rad/s) already met the plan's figure.
+Cutting the rhigh alone fixed ss_cold (2.1 pA on the schematic) but took ff_hot's margin with BOOST high to 49.2 deg.
+R_b is now part rhigh and part rppd, which narrows its spread to about 1.7:1.
+
+Fixed integral branch starting from the rails
+---------------------------------------------
+
+The fixed integral pair's loads sit at VDD and its flip diode near 0 V in power-down, and at 2 nA a side they took about 40 us to come up at ss_cold.
+Until the flip diode was up, the branch's source copy alone fed C_s, a drifting offset of up to 2 nA on the boosted loop, which showed as a bump of up to 6 pA at IN between 40 and 48 us.
+While RST is high, three small switches now hold each of the branch's nodes at its twin in the steered pair.
+
+Steering the fixed share to a dump in boost
+-------------------------------------------
+
+Steering the fixed integral share to a dump node during boost, the first answer to the start-up above, worked on the schematic (0.4 and 2.4 pA at ss_cold).
+On the extracted core its output node, about 26 fF with coupling to the late copies of BOOST, kicked C_s when it joined at BOOST's fall (about 10 pA at ff_hot, +1 nA), and every dump variant left one to three of the 32 loop_servo conditions without an operating point.
+It was dropped for the start-up switches.
+
+A start-up wire beside the late copy of BOOST
+---------------------------------------------
+
+In the first drawing of the start-up switches, their gate wire ran beside boost_late_b and picked up 1.26 fF, which stepped the fixed branch's source copy by 14 % at BOOST's fall and read 9.6 pA at ff_hot.
+The logic columns of the servo are now ordered so that the two wires are not neighbours.
+
+Output stacks traded for margin
+-------------------------------
+
+A 4-device sink stack gave 4.6 deg more margin at balance with BOOST high but 55.3 pA of standing current at ff_hot, and 4 devices of 0.26 um gave 115 pA at tt and a 234 pA floor at ff_hot.
+A capacitor across the transconductor's degeneration for a lead zero would have needed about 12 pF.
+Both were dropped, and the stacks stay 8 NMOS of 0.15 um and 4 PMOS of 0.15 um by 0.5 um.
