@@ -233,3 +233,20 @@ Output stacks traded for margin
 A 4-device sink stack gave 4.6 deg more margin at balance with BOOST high but 55.3 pA of standing current at ff_hot, and 4 devices of 0.26 um gave 115 pA at tt and a 234 pA floor at ff_hot.
 A capacitor across the transconductor's degeneration for a lead zero would have needed about 12 pF.
 Both were dropped, and the stacks stay 8 NMOS of 0.15 um and 4 PMOS of 0.15 um by 0.5 um.
+
+Wake-up with a weak output stack
+--------------------------------
+
+Over 20 mismatch samples at tt (wake bench, extracted core, commit ca8df18) every wake-up read 6.6 pA or less except one, sample 1 at +1 nA, which read 40.2 pA, and that sample is among the 8 of the wakeup_mismatch row.
+In that draw the sink stack is about 3.7 times weak (its gate sits 42 mV high at 1 nA, and the servo bench's sink range of that draw is 1.68 nA).
+With the attenuator's gain that low the boosted loop rings with about 7e4 1/s of decay instead of 2e5, and most of the error at the read is the step at BOOST's fall, which follows CSAOUT's remaining error rather than the residual current.
+A series gate offset on one stack in scratch copies of the extracted decks gave, at tt, 9.4 pA at 2.5 times weak, 6.6 pA at 3 times and 24.8 pA at 3.7 times on the sink side (5.6, 3.5 and 21.0 pA on the source side); the figure moves with the phase of the ring at the fall, not steadily with the weakness.
+The servo before the cold-corner change was as sensitive (a residual of 27 pA with the sink made 2.5 times weak on purpose); its own draws held no stack that weak.
+Three attempts were made and recorded, each at tt on the weak-stack cases:
+
+1. RST one cycle instead of three, for 2 us more of boost: the residuals stayed at 25 to 64 pA and the worst error only moved (14.9 pA at 3 times weak).
+2. R_b 1.3 and 1.5 times larger: the residuals fell three to ten times, but the step grew, so the error at 3.7 times stayed at 24 to 33 pA, the nominal error rose to 10 pA, and pm_servo at ss_cold with BOOST high fell to 49.5 deg. Raising the integral gain as well cost the margin at ss_cold and tt.
+3. A six-device sink stack, to raise the stack's pole at balance (84 to 110 kHz at ss_cold) and spend it on gain: the best variant read about 22 pA at 3.7 times weak, with the nominal error five times larger and the floor at ff_hot up from 16.9 to 22.9 pA.
+
+None was kept, and wakeup_mismatch stays open with its best figure.
+The directions not tried are a shift that is bumpless away from balance (R_b shorted while the steered share still feeds C_s, and the dump after it), a transconductor from C_s whose gain rises with the hold node's swing, where the margin at 1 nA is 68 to 70 deg, and stacks with enough area that such a draw becomes improbable, paid for in pole and floor.
