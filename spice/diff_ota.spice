@@ -19,13 +19,14 @@ XR4 VDD S4 VSS rppd w=1u l=15.4u b=0                  ; matched to XR3
 
 * output stage
 XM6 OUT N1 S6 VDD sg13_lv_pmos w=24u l=0.5u ng=4      ; short length for gm and a high second pole
-XS6 S6 PD VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6      ; minimum length cut, about 20 mV drop
+XS6 S6 PD VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6     ; minimum length cut, about 7 mV drop that moves little with VDD
 
 * compensation
 XRZ N1 NC VSS rppd w=1u l=31u b=0                     ; 8 kOhm puts the zero near 20 MHz for phase margin
 XCC NC OUT cap_cmim w=24u l=24u                       ; about 0.87 pF sets GBW near 70 MHz, Q about 0.63
-
-XCR N0 VSS cap_cmim w=24u l=24u
+* N1 follows VDD, so XCC draws jwC VDD from it. The same capacitor on N0
+* draws that current from the mirror's diode side, and the mirror returns it.
+XCR N0 VSS cap_cmim w=24u l=24u                       ; matches XCC
 
 * power-down clamps
 XPN1 N1 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u       ; small, only holds XM6 off
