@@ -42,6 +42,7 @@ RES_PITCH = 1.0
 # block floorplans
 PAIR_ROWS = 2
 FOLD_ROWS = 4
+PLATE_GAP = 5.0
 
 # core floorplan: a bus of Metal5 lines under the blocks, the port labels at its left end
 BUS = ["PD", "PDB", "RST", "BOOST", "IB_SERVO", "IB_CSA", "SENSE", "DRIVE", "VCM", "VDD", "VSS"]
@@ -858,7 +859,10 @@ def reset_switch(layout, kit):
         TapRow("well", "ntap1", gap_below=1.2),
         MosRow("drivers_p", devices, "pmos", [("XP1", 1, "s"), "gap", ("XP2", 1, "s"), "gap", ("XP3", 1, "s")],
                shift=-3.28),
-        MosRow("switch", devices, "pmos", [("XMI", 1, "s"), 0.81, ("XMT", 1, "d"), "gap", ("XMO", 1, "d")]),
+        MosRow("switch", devices, "pmos", [1.2, ("XMT", 1, "d"), "gap", ("XMO", 1, "d")]),
+        # the inner device on its own at the top, next to IN's exit and away from the drivers
+        TapRow("substrate_top", "ptap1", gap_below=1.2),
+        MosRow("switch_n", devices, "nmos", [("XMI", 1, "s")]),
     ]
     sides = {"RST": "left"}
     exits = {"IN": "top", "CSAOUT": "top", "VCM": "bottom", "RST": "bottom", "VDD": "bottom", "VSS": "bottom"}
@@ -912,9 +916,9 @@ def csa_ota(layout, kit):
         return [(device, count // 2, "s")], [(device, count - count // 2, "s")]
 
     tail_left, tail_right = halves("XMT", devices["XMT"]["ng"])
-    tail_segments = [("XRT", "tdeg", "tfoot")] * round(devices["XRT"]["w"] / devices["XRD"]["w"])
+    tail_segments = [("XRT", "tdeg", "VSS")] * round(devices["XRT"]["w"] / devices["XRD"]["w"])
     middle_segments = ([("XRB", "bdeg", "bfoot")] * round(devices["XRB"]["w"] / devices["XRD"]["w"])
-                       + [("XRD", "ddeg", "dfoot"), ("XRP", "pdeg", "pfoot")])
+                       + [("XRD", "ddeg", "VSS"), ("XRP", "pdeg", "pfoot")])
     half = len(tail_segments) // 2
     pair = interleaved(devices, "XM1A", "XM1B", PAIR_ROWS,
                        lambda row, device: "top" if (device == "XM1B") == (row % 2 == 0) else "bottom")
@@ -938,9 +942,11 @@ def csa_ota(layout, kit):
         TapRow("substrate", "ptap1"),
         MosRow("clamps", devices, "nmos", [("XSCN", 1, "d"), ("XSMR", 1, "s"), "gap", ("XSOUT", 1, "d"),
                                            "gap", ("XSIBN", 1, "s")]),
+        MosRow("levels_n", devices, "nmos", [("XRSN", 1, "s"), "gap", ("XMGD", 1, "s"), "gap",
+                                             ("XMGK", 1, "s"), "gap", ("XMUK", 1, "s")]),
         MosRow("filter", devices, "nmos", drawn([("XSF", 1, "d"), ("XMFR", 1, "s"), ("XMFB", "all", "s")])),
         MosRow("footers", devices, "nmos", [("XMTS", devices["XMTS"]["ng"], "s"), ("XMNBS", 1, "s"),
-                                            ("XMDS", 1, "s"), ("XMNPS", 1, "s")]),
+                                            ("XMNPS", 1, "s")]),
         ResRow("degeneration", devices, tail_segments[:half] + middle_segments + tail_segments[half:]),
         MosRow("mirrors", devices, "nmos", [("dummy",)] + tail_left + [("XMNB", 2, "s"), ("XMD", 1, "s"),
                                             ("XMNP", 1, "s")] + tail_right + [("dummy",)]),
@@ -950,6 +956,8 @@ def csa_ota(layout, kit):
     rows += [MosRow(f"pair_{index}", devices, "nmos", units, shares_bar=index % 2 == 1)
              for index, units in enumerate(pair)]
     rows += [
+        MosRow("cascodes_l", devices, "nmos", [("dummy",), ("XMLA", devices["XMLA"]["ng"], "s"), "gap",
+                                               ("XMLB", devices["XMLB"]["ng"], "s"), ("dummy",)]),
         MosRow("cascodes_n", devices, "nmos", [("dummy",), ("XMCA", devices["XMCA"]["ng"], "s"), "gap",
                                                ("XMCB", devices["XMCB"]["ng"], "s"), ("dummy",)]),
         MosRow("load", devices, "nmos", [("XMNC", 1, "s"), "gap",
@@ -970,6 +978,11 @@ def csa_ota(layout, kit):
         MosRow("bias_p", devices, "pmos", drawn([("XSBP", 1, "d"), ("XSCP", 1, "s"), "gap",
                                                  ("XMPD", devices["XMPD"]["ng"], "s"), ("XMPC", 2, "s"), "gap",
                                                  ("XMFS", 1, "d"), "gap", ("XMPP", 1, "s")])),
+        # gates on the left-edge spines first in their rows
+        MosRow("levels_p", devices, "pmos", [("XRSP", 1, "d"), "gap", ("XSL", 1, "d"), ("XMGB", 1, "s"),
+                                             ("XMGS", 1, "d"), "gap", ("XMUB", 1, "s")]),
+        MosRow("pseudo_resistors", devices, "pmos", [("XSU", 1, "d"), "gap", ("XMGR", 1, "d"), "gap",
+                                                     ("XMUR", 1, "d")]),
         TapRow("well_top", "ntap1"),
     ]
     rows = [row for row in rows if not isinstance(row, MosRow) or row.units]
@@ -978,9 +991,41 @@ def csa_ota(layout, kit):
     exits = {net: "bottom" for net in ports if net != "INN"}
     exits["VSS"] = "bottom top"
     block = Block(layout, kit, "csa_ota", ports, rows, sides, exits).build(wells=[("well", "well_top")])
-    for name, spec in devices.items():
-        if spec["model"] == "cap_cmim":
-            plate_over(block, kit, spec)
+
+    # MIM plates over the top rows: XCL at the top, XCF and XCU side by side under it
+    def plate(name, x, y):
+        """A MIM with its bottom plate on VSS, reached by a Metal5 strap where the VSS spine is not under it,
+        and its top plate fed through TopVia1 from a landing just below the plate on its own spine"""
+        spec = devices[name]
+        top_net, bottom_net = spec["nets"]
+        canvas = block.canvas
+        cap = kit.cell("cmim", w=spec["w"], l=spec["l"])
+        box = pya.DBox(*kit.boxes(cap, METAL[5])[0])
+        canvas.place(cap, x, y)
+        spine = block.spines[bottom_net]
+        middle = y + spec["l"] / 2
+        if not x + box.left + 0.5 < spine < x + box.right - 0.5:
+            edge = x + box.left if spine < x + box.left else x + box.right
+            canvas.box(METAL[5], min(spine, edge) - 0.3, middle - 0.5, max(spine, edge) + 0.3, middle + 0.5)
+        canvas.via(4, spine, middle)
+        spine = block.spines[top_net]
+        landing_y = y + box.bottom - 1.2
+        low, high = block.spine_span[top_net]
+        canvas.box(METAL[4], spine - TRACK / 2, min(low + 0.3, landing_y - 0.3), spine + TRACK / 2,
+                   max(high - 0.3, landing_y + 0.3))
+        canvas.via(4, spine, landing_y)
+        landing = min(max(spine, x + 1.2), x + spec["w"] - 1.2)
+        canvas.box(METAL[5], min(spine, landing) - 0.5, landing_y - 0.5, max(spine, landing) + 0.5, landing_y + 0.5)
+        canvas.square(VIA[5], 0.42, landing, landing_y)
+        canvas.box(METAL[6], landing - 0.9, landing_y - 0.9, landing + 0.9, y + 1.5)
+
+    # The lower pair stays clear of the INN spine, where the core takes IN up to Metal5.
+    top = block.height - 1.5
+    plate("XCL", -devices["XCL"]["w"] / 2, top - devices["XCL"]["l"])
+    lower = top - devices["XCL"]["l"] - PLATE_GAP - devices["XCF"]["l"]
+    right = block.spines["INN"] - PLATE_GAP - devices["XCU"]["w"]
+    plate("XCU", right, lower)
+    plate("XCF", right - PLATE_GAP - devices["XCF"]["w"], lower)
     return block
 
 

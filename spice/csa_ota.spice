@@ -38,7 +38,7 @@ XMTS tail PDB tail_sink VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; short, about 12 mV
 XMFS filter_bias vbp VDD VDD sg13_lv_pmos w=0.3u l=9u ; about 70 nA from the fold bias
 XMFB filter_bias filter_bias IBN VSS sg13_lv_nmos w=7.2u l=2u ng=24 ; weak-inversion replica with its source on IBN, sets the V_GS of XMFR
 XMFR IBN filter_bias tail_gate VSS sg13_lv_nmos w=0.3u l=20u ; 1/240 of XMFB in W/L, but its lower threshold at 20 um gives 16 to 34 MOhm at V_DS = 0
-XCF tail_gate VSS cap_cmim w=45u l=45u ; 3 pF, with XMT's 0.9 pF the pole sits near 1.5 kHz
+XCF tail_gate VSS cap_cmim w=52u l=52u ; 4 pF, with XMT's 0.9 pF the pole sits near 1.1 kHz
 * RST shorts XMFR, so that the tail gate settles while the CSA is held in reset.
 XSF IBN RST tail_gate VSS sg13_lv_nmos w=0.3u l=1u ; long for a low threshold at ss_cold, steps the tail gate by 0.3 mV when it opens
 
@@ -58,7 +58,7 @@ XCL vl VSS cap_cmim w=63u l=63u ; 6 pF, pole near 300 Hz
 * holds the gate still against VSS above a few hundred hertz.
 XMUB ubias ubias VDD VDD sg13_lv_pmos w=3u l=2u ; replica of XMUR's V_SG
 XMUK ubias vcn VSS VSS sg13_lv_nmos w=0.15u l=30u ; about 140 nA
-XMUR vu ubias VDD VDD sg13_lv_pmos w=0.15u l=40u ; as XMGR
+XMUR vu ubias VDD VDD sg13_lv_pmos w=0.3u l=20u ; 13 to 40 MOhm, whose noise reaches drain_b only through XMLB
 XCU vu VSS cap_cmim w=45u l=45u ; 3 pF
 
 * level switches
