@@ -917,8 +917,8 @@ def csa_ota(layout, kit):
 
     tail_left, tail_right = halves("XMT", devices["XMT"]["ng"])
     tail_segments = [("XRT", "tdeg", "VSS")] * round(devices["XRT"]["w"] / devices["XRD"]["w"])
-    middle_segments = ([("XRB", "bdeg", "bfoot")] * round(devices["XRB"]["w"] / devices["XRD"]["w"])
-                       + [("XRD", "ddeg", "VSS"), ("XRP", "pdeg", "pfoot")])
+    middle_segments = ([("XRB", "bdeg", "VSS")] * round(devices["XRB"]["w"] / devices["XRD"]["w"])
+                       + [("XRD", "ddeg", "VSS"), ("XRP", "pdeg", "VSS")])
     half = len(tail_segments) // 2
     pair = interleaved(devices, "XM1A", "XM1B", PAIR_ROWS,
                        lambda row, device: "top" if (device == "XM1B") == (row % 2 == 0) else "bottom")
@@ -942,11 +942,12 @@ def csa_ota(layout, kit):
         TapRow("substrate", "ptap1"),
         MosRow("clamps", devices, "nmos", [("XSCN", 1, "d"), ("XSMR", 1, "s"), "gap", ("XSOUT", 1, "d"),
                                            "gap", ("XSIBN", 1, "s")]),
-        MosRow("levels_n", devices, "nmos", [("XRSN", 1, "s"), "gap", ("XMGD", 1, "s"), "gap",
-                                             ("XMGK", 1, "s"), "gap", ("XMUK", 1, "s")]),
+        MosRow("levels_n", devices, "nmos", [("XRSN", 1, "s"), "gap", ("XMGD", 1, "s"), ("XMGT", 1, "d"), "gap",
+                                             ("XMGK", 1, "s")]),
+        MosRow("sinks_n", devices, "nmos", [("XMUK", 1, "s")]),
         MosRow("filter", devices, "nmos", drawn([("XSF", 1, "d"), ("XMFR", 1, "s"), ("XMFB", "all", "s")])),
-        MosRow("footers", devices, "nmos", [("XMTS", devices["XMTS"]["ng"], "s"), ("XMNBS", 1, "s"),
-                                            ("XMNPS", 1, "s")]),
+        MosRow("footers", devices, "nmos", [("XMTS", devices["XMTS"]["ng"], "s"), "gap", ("XMNBS", 1, "s"),
+                                            "gap", ("XMNPS", 1, "s")]),
         ResRow("degeneration", devices, tail_segments[:half] + middle_segments + tail_segments[half:]),
         MosRow("mirrors", devices, "nmos", [("dummy",)] + tail_left + [("XMNB", 2, "s"), ("XMD", 1, "s"),
                                             ("XMNP", 1, "s")] + tail_right + [("dummy",)]),
@@ -994,7 +995,7 @@ def csa_ota(layout, kit):
 
     # MIM plates over the top rows: XCL at the top, XCF and XCU side by side under it
     def plate(name, x, y):
-        """A MIM with its bottom plate on VSS, reached by a Metal5 strap where the VSS spine is not under it,
+        """A MIM whose bottom plate is reached by a Metal5 strap where its net's spine is not under it,
         and its top plate fed through TopVia1 from a landing just below the plate on its own spine"""
         spec = devices[name]
         top_net, bottom_net = spec["nets"]
@@ -1004,6 +1005,9 @@ def csa_ota(layout, kit):
         canvas.place(cap, x, y)
         spine = block.spines[bottom_net]
         middle = y + spec["l"] / 2
+        low, high = block.spine_span[bottom_net]
+        if not low + 0.3 < middle < high - 0.3:
+            canvas.box(METAL[4], spine - TRACK / 2, min(low, middle - 0.3), spine + TRACK / 2, max(high, middle + 0.3))
         if not x + box.left + 0.5 < spine < x + box.right - 0.5:
             edge = x + box.left if spine < x + box.left else x + box.right
             canvas.box(METAL[5], min(spine, edge) - 0.3, middle - 0.5, max(spine, edge) + 0.3, middle + 0.5)

@@ -20,7 +20,9 @@ XMCB fold_b vu mid_b VSS sg13_lv_nmos w=80u l=0.5u ng=16 ; matches XMCA
 
 * tail and reference diode
 * Every mirror from IBN is degenerated with the same voltage drop, which cuts
-* the noise of the 36:1 tail mirror about fivefold.
+* the noise of the 36:1 tail mirror about fivefold. Each mirror is cut for
+* power-down on its drain side, where the cut's on-resistance, which follows
+* PDB and so VDD, does not move the current.
 XMD IBN IBN ddeg VSS sg13_lv_nmos w=4u l=1u ; unit cell at 10 uA
 XRD ddeg VSS VSS rppd w=0.5u l=18.6u ; 9.7 kOhm, about 0.1 V at 10 uA
 XMT tail_sink tail_gate tdeg VSS sg13_lv_nmos w=144u l=1u ng=36 ; 36 units, about 350 uA
@@ -46,19 +48,21 @@ XSF IBN RST tail_gate VSS sg13_lv_nmos w=0.3u l=1u ; long for a low threshold at
 * A diode on the tail at about nine times XMLB's current density sits 0.19 to
 * 0.22 V above XMLB's V_GS, which is the pair's V_DS, and follows the tail over
 * corners. Its current comes from VDD, so the level is filtered onto XCL.
-XMGS lraw vbp VDD VDD sg13_lv_pmos w=5u l=2u ; 1/5 of XMPD, 4 uA charges XCL within the reset
+XMGS lraw vbp VDD VDD sg13_lv_pmos w=5u l=2u ; 1/5 of XMPD, its 3.8 uA charges XCL within the reset
 XMGD lraw lraw tail VSS sg13_lv_nmos w=0.3u l=1u ; sets the pair's V_DS
+XMGT tail vcn VSS VSS sg13_lv_nmos w=0.4u l=2u ; returns XMGD's current, without it the operating point often failed
 XMGB lbias lbias lraw VDD sg13_lv_pmos w=3u l=2u ; weak-inversion replica with its source on lraw, sets the V_SG of XMGR
-XMGK lbias vcn VSS VSS sg13_lv_nmos w=0.15u l=30u ; about 140 nA from the NMOS cascode bias
-XMGR vl lbias lraw VDD sg13_lv_pmos w=0.15u l=40u ; 50 to 160 MOhm over corners
-XCL vl VSS cap_cmim w=63u l=63u ; 6 pF, pole near 300 Hz
+XMGK lbias vcn VSS VSS sg13_lv_nmos w=0.15u l=60u ; about 70 nA from the NMOS cascode bias
+XMGR vl lbias lraw VDD sg13_lv_pmos w=0.15u l=40u ; 90 to 320 MOhm over corners
+* XCL returns to INP, so that drain_b follows VCM, as IN does, when VSS moves.
+XCL vl INP cap_cmim w=63u l=63u ; 6 pF, pole near 150 Hz
 
 * upper cascode level
 * XMCA and XMCB take VDD itself as their DC gate level, through a filter that
 * holds the gate still against VSS above a few hundred hertz.
 XMUB ubias ubias VDD VDD sg13_lv_pmos w=3u l=2u ; replica of XMUR's V_SG
-XMUK ubias vcn VSS VSS sg13_lv_nmos w=0.15u l=30u ; about 140 nA
-XMUR vu ubias VDD VDD sg13_lv_pmos w=0.3u l=20u ; 13 to 40 MOhm, whose noise reaches drain_b only through XMLB
+XMUK ubias vcn VSS VSS sg13_lv_nmos w=0.15u l=60u ; about 70 nA
+XMUR vu ubias VDD VDD sg13_lv_pmos w=0.3u l=20u ; 25 to 50 MOhm, its noise reaches drain_b only through XMLB
 XCU vu VSS cap_cmim w=45u l=45u ; 3 pF
 
 * level switches
@@ -71,12 +75,12 @@ XSL vl rst_b lraw VDD sg13_lv_pmos w=0.3u l=0.13u ; about 0.05 fC onto 6 pF when
 XSU vu PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; on while PD is high
 
 * folding current sources
-XM3A fold_a vbp VDD VDD sg13_lv_pmos w=275u l=2u ng=55 ; 220 uA, wide for a low V_SD,sat and long for low 1/f noise
+XM3A fold_a vbp VDD VDD sg13_lv_pmos w=275u l=2u ng=55 ; 205 uA, wide for a low V_SD,sat and long for low 1/f noise
 XM3B fold_b vbp VDD VDD sg13_lv_pmos w=275u l=2u ng=55 ; matches XM3A
-XMPD vbp vbp VDD VDD sg13_lv_pmos w=25u l=2u ng=5 ; 1/11 of XM3A at 20 uA
-XMNB vbp IBN bdeg VSS sg13_lv_nmos w=8u l=1u ng=2 ; two units, 20 uA
-XRB bdeg bfoot VSS rppd w=1u l=18.6u ; two widths of XRD
-XMNBS bfoot PDB VSS VSS sg13_lv_nmos w=1.12u l=0.13u ; footer for 20 uA
+XMPD vbp vbp VDD VDD sg13_lv_pmos w=25u l=2u ng=5 ; 1/11 of XM3A at 19 uA
+XMNB vbp_sink IBN bdeg VSS sg13_lv_nmos w=7.5u l=1u ng=2 ; 19 uA, so the folding sources carry 205 uA
+XRB bdeg VSS VSS rppd w=1u l=18.6u ; two widths of XRD
+XMNBS vbp PDB vbp_sink VSS sg13_lv_nmos w=1.12u l=0.13u ; short cut, it leaks far less than XMNB
 
 * output cascodes
 XM4A mirror vcp fold_a VDD sg13_lv_pmos w=100u l=0.4u ng=20 ; weak inversion at 40 uA for a low V_SD,sat at the top of the swing
@@ -85,15 +89,15 @@ XM7A mirror vcn source_a VSS sg13_lv_nmos w=20u l=0.5u ng=4 ; NMOS cascode, 40 u
 XM7B OUT vcn source_b VSS sg13_lv_nmos w=20u l=0.5u ng=4 ; matches XM7A
 
 * mirror load
-XM5A source_a mirror VSS VSS sg13_lv_nmos w=20u l=2u ng=4 ; long for low 1/f and good matching
-XM5B source_b mirror VSS VSS sg13_lv_nmos w=20u l=2u ng=4 ; matches XM5A
+XM5A source_a mirror VSS VSS sg13_lv_nmos w=20u l=4u ng=4 ; long for low 1/f and good matching
+XM5B source_b mirror VSS VSS sg13_lv_nmos w=20u l=4u ng=4 ; matches XM5A
 
 * cascode bias
 XMPP vcp vcp VDD VDD sg13_lv_pmos w=6u l=2u ; narrow diode puts the fold nodes about 0.2 V below VDD
-XMNP vcp IBN pdeg VSS sg13_lv_nmos w=4u l=1u ; one unit, 10 uA
-XRP pdeg pfoot VSS rppd w=0.5u l=18.6u ; same as XRD
-XMNPS pfoot PDB VSS VSS sg13_lv_nmos w=0.56u l=0.13u ; footer
-XMPC vcn vbp VDD VDD sg13_lv_pmos w=12.5u l=2u ng=2 ; half of XMPD, 10 uA
+XMNP vcp_sink IBN pdeg VSS sg13_lv_nmos w=4u l=1u ; one unit, 10 uA
+XRP pdeg VSS VSS rppd w=0.5u l=18.6u ; same as XRD
+XMNPS vcp PDB vcp_sink VSS sg13_lv_nmos w=0.56u l=0.13u ; cut
+XMPC vcn vbp VDD VDD sg13_lv_pmos w=12.5u l=2u ng=2 ; half of XMPD, 9.5 uA
 XMNC vcn vcn VSS VSS sg13_lv_nmos w=1u l=2u ; diode sets vcn one V_DS,sat above the mirror
 
 * power-down clamps
