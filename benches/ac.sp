@@ -1,6 +1,7 @@
 * Lizard-Ohm ac: transimpedance, bandwidth and high-pass corner at 100 pA DC
 .param idc=100p
-.option klu
+* No KLU: with it the drawn core's operating point at ss_cold failed every stepping and fell back to
+* a transient; ngspice's own solver (Sparse) finds it by gmin stepping at every corner, three to four times slower.
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13

@@ -1,12 +1,13 @@
 * Lizard-Ohm loop_servo: servo loop at its input from CSAOUT, by Tian's double injection
 .param idc=100p boost=0
-.option klu
+* No KLU: with it the drawn core's operating point at ss_cold failed every stepping and fell back to
+* a transient; ngspice's own solver (Sparse) finds it by gmin stepping at every corner, three to four times slower.
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13
-* 1 pS from every node to ground at the ends of the current range: at ss_cold with +-3 nA and at ff_hot
-* with -3 nA the drawn core's operating point otherwise fails every stepping and its transient fallback,
-* while at 0 and 100 pA at ff_hot the same shunt makes it fail. It moved the margin at ss_cold and
+* 1 pS from every node to ground at the ends of the current range, chosen while the bench used KLU: at
+* ss_cold with +-3 nA and at ff_hot with -3 nA the drawn core's operating point then failed every stepping and its transient fallback,
+* while at 0 and 100 pA at ff_hot the same shunt made it fail. It moved the margin at ss_cold and
 * 100 pA by 0.35 deg with BOOST low and 0.01 deg with it high; the pore model's own 100 pS at IN is a
 * hundred times more.
 * ngspice applies an .option inside .if whatever the condition, so an expression chooses here.

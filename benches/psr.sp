@@ -1,7 +1,8 @@
 * Lizard-Ohm psr: supply rejection, an AC source on the channel's VDD pin alone and then on its VSS pin alone
 * The bias leg, the column reference and VCM keep their own quiet supplies, so only the channel's pins move.
 .param idc=100p
-.option klu
+* No KLU: with it the drawn core's operating point at ss_cold failed every stepping and fell back to
+* a transient; ngspice's own solver (Sparse) finds it by gmin stepping at every corner, three to four times slower.
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13

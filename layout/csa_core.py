@@ -979,6 +979,9 @@ def csa_ota(layout, kit):
     rows += [
         MosRow("cascodes_p", devices, "pmos", [("dummy",), ("XM4A", devices["XM4A"]["ng"], "s"), "gap",
                                                ("XM4B", devices["XM4B"]["ng"], "s"), ("dummy",)]),
+        # a well tap under the bias and level rows: with the level generators and pseudo-resistors above
+        # them, the top tap alone is more than the 20 um of LU.a from the bias row's lower edge
+        TapRow("well_upper", "ntap1"),
         MosRow("bias_p", devices, "pmos", drawn([("XSBP", 1, "d"), ("XSCP", 1, "s"), "gap",
                                                  ("XMPD", devices["XMPD"]["ng"], "s"), ("XMPC", 2, "s"), "gap",
                                                  ("XMFS", 1, "d"), "gap", ("XMPP", 1, "s")])),

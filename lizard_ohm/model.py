@@ -248,7 +248,7 @@ def passives_deck(header, netlist):
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
-def channel_deck(header, netlist, title, control, boost=False, klu=True, source="ipore vcm in dc {idc} ac 1"):
+def channel_deck(header, netlist, title, control, boost=False, klu=False, source="ipore vcm in dc {idc} ac 1"):
     """The ac bench's circuit (the channel at 100 pA DC, pore model, VCM's source impedance, 2 pF load)."""
     return "\n".join([
         f"* Lizard-Ohm model bench: {title}",
@@ -256,7 +256,7 @@ def channel_deck(header, netlist, title, control, boost=False, klu=True, source=
         f".include {netlist}",
         channel_body(),
         f".param idc={IDC:g}",
-        ".option klu" if klu else "* KLU breaks .noise",
+        ".option klu" if klu else "* no KLU: it breaks .noise, and with it the operating point at ss_cold fell back to a transient",
         ".option gmin=1e-13",
         f".include {ROOT}/benches/fixture.spice",
         f".include {ROOT}/benches/supplies.spice",
@@ -734,7 +734,7 @@ def record(run, out, plot):
     run_deck(out, "stretch_transistors", channel_deck(
         run / "header.spice", run / "cells.spice", "the comparison stretch on the transistors",
         ["option reltol=1e-4"] + [line.format(name="stretch_transistors") for line in control],
-        source=f".include {out / 'stretch.spice'}"))
+        source=f".include {out / 'stretch.spice'}", klu=True))
     figures["transistor_run_s"] = child_seconds(before)
     model_stretch = read_out(out / "stretch_model.txt")
     transistor_stretch = read_out(out / "stretch_transistors.txt")

@@ -8,6 +8,7 @@ from pathlib import Path
 BEGIN = "<!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->"
 END = "<!-- end of results -->"
 LIMITS = Path("signoff/lizard_ohm.limits.toml")
+CONFIG = Path("signoff/lizard_ohm.toml")
 TABLE = Path("build/signoff/lizard_ohm/spec/table.md")
 TARGETS = [Path("README.md"), Path("doc/datasheet.md")]
 
@@ -20,10 +21,14 @@ class ReportError(Exception):
     pass
 
 
-def views(limits_text):
-    """View of each row, by its about text, from the bench that prints its figure"""
-    rows = tomllib.loads(limits_text).get("spec", [])
-    return {row["about"]: VIEWS.get(row["figure"].split(".")[0], CHANNEL) for row in rows}
+def views(limits_text, own_text=""):
+    """View of each row, by its about text, from the bench that prints its figure; the rows of the
+    project's own configuration are marked as such, since the specification does not hold them"""
+    result = {}
+    for text, mark in ((limits_text, ""), (own_text, ", the project's own row")):
+        for row in tomllib.loads(text).get("spec", []):
+            result[row["about"]] = VIEWS.get(row["figure"].split(".")[0], CHANNEL) + mark
+    return result
 
 
 def with_views(table, row_views):
@@ -57,7 +62,7 @@ def main(argv):
         print(f"Error: {TABLE} is missing; run make signoff first", file=sys.stderr)
         return 1
     try:
-        table = with_views(TABLE.read_text(), views(LIMITS.read_text()))
+        table = with_views(TABLE.read_text(), views(LIMITS.read_text(), CONFIG.read_text()))
     except ReportError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,15 @@ about = "Model bandwidth"
 figure = "model.bw_error_pct"
 '''
 
+OWN = '''
+include = "limits.toml"
+
+[[spec]]
+name = "supply_rejection"
+about = "Supply gain"
+figure = "psr.vdd_100khz_na_v"
+'''
+
 TABLE = '''| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Setup slack | at least 0 | 1.2 | ns | tt | 1.2 | 1.2 | met |
@@ -42,3 +51,9 @@ def test_a_row_that_the_limits_do_not_name_fails():
 def test_a_table_without_its_header_fails():
     with pytest.raises(report.ReportError):
         report.with_views("\n".join(TABLE.splitlines()[2:]), report.views(LIMITS))
+
+
+def test_the_projects_own_rows_are_marked():
+    row_views = report.views(LIMITS, OWN)
+    assert row_views["Supply gain"] == "extracted core, the project's own row"
+    assert row_views["Bandwidth"] == "extracted core"
