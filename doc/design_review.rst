@@ -154,8 +154,8 @@ Figures come from the sign-off run named in the README unless a case names anoth
    * - DR-17
      - A 10 mV step on VDD puts about 1 nA into IN at tt.
      - medium
-     - Open. Supply rejection is not a row of the specification; its bench and fix come after the specification is built.
-     - nothing yet
+     - Closed by DR-24: the psr bench and the project's own row supply_rejection (at most 2 nA/V from VDD at 100 kHz). The first psr run read 72 nA/V at tt; the sign-off run at commit 86ba89c reads 0.26 to 0.75 nA/V over the corners.
+     - supply_rejection at every corner; ``make supply-step``
    * - DR-18
      - The servo held CSAOUT about 46 mV below VCM at ff_hot with no pore current.
      - medium
@@ -164,10 +164,62 @@ Figures come from the sign-off run named in the README unless a case names anoth
    * - DR-19
      - The boosted loop's error is twice its current at the start and decays at about K w1 / 2, and w1 is slowest at ff_hot.
      - medium
-     - In this servo w1 is slowest at ss_hot and ss_cold, not at ff_hot. K is about 10 (K squared about 100), RST ends after 3 cycles and BOOST after 48, which leaves 45 us of boosted settling before BOOST falls 49.5 us after the release, and the wake bench prints the boosted loop's residual just before BOOST's fall (boost_residual_pa).
+     - In this servo w1 is slowest at ss_hot and ss_cold, not at ff_hot. K is about 10 (K squared about 100), RST ends 5 clock edges after the release and BOOST 48 edges after it (47 to 48 us at 1 MHz, by the phase of the release), which leaves 43 us of boosted settling, and the wake bench prints the boosted loop's residual just before BOOST's fall (boost_residual_pa).
      - wakeup at every corner
    * - DR-20
      - The first cut had 30 deg with BOOST high at balance at ss_cold.
      - medium
      - I_q no longer changes with BOOST. What set the first cut's margin at balance was the attenuator's output stacks: 26 and 52 series minimum devices at about 10 pA, whose internal nodes put a pole near 25 kHz, under the boosted crossing. The stacks are now 8 NMOS of 0.15 um and 4 PMOS of 0.15 um by 0.5 um, with the same V_GS = 0 floor, and I_q is 26 nA.
      - pm_servo at idc 0, 100 pA and +-3 nA with boost 0 and 1, every corner
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel (every row met at commit 790f311) was read as waveforms and rerun on its extracted core beyond the rows' conditions, and the revised plan was read once more by hand.
+The figures in the Fix column come from the sign-off run at commit 86ba89c (``signoff run signoff/lizard_ohm.toml``, the drawn core extracted, the differentiator and the bias from their schematics) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - PD is asynchronous, and the wake bench released it at the one phase against CLK where BOOST fell 49.5 us after the release. Released 20 ns after a CLK rising edge, BOOST fell 49.98 us after it, and the transient of its fall (about 150 pA input-referred, over in about 0.6 us) landed in the read window: 42 to 174 pA at tt and ss_cold.
+     - high
+     - BOOST now ends after 46 cycles of the synchronised count, so at the latest phase it falls 47 to 48 us after the release and 2.02 us before the read at every corner (boost_lead_us). The wake bench releases PD 20 ns after a CLK rising edge, the latest phase; wakeup reads 3.08 pA at worst (ff_hot, -1 nA) and wakeup_mismatch 5.18 pA (tt, -1 nA, sample 6), both under the 10 pA that the revised rule allows.
+     - wakeup and wakeup_mismatch at the latest phase; ``make wake-sweep`` over the phase (``doc/wake_sweep.rst``)
+   * - DR-22
+     - The step at BOOST's fall scales with what the boosted loop leaves, so BOOST cannot simply end earlier: at ss_cold and -1 nA the loop left 7.2 pA and the fall stepped -24.5 pA.
+     - high
+     - R_b was all rhigh, whose spread left the boosted zero at 0.19 of K w1 at ss_cold, an overdamped loop whose slow root set the wake-up. R_b is now part rhigh and part rppd (spread about 1.7:1). At ss_cold and -1 nA the residual is 2.2 pA and the step -8.6 pA, and the error at the read 2.8 pA; pm_servo with BOOST high reads 50.9 deg at worst (ff_hot, 100 pA).
+     - wakeup at every corner; the wake bench's boost_residual_pa and boost_step_pa; pm_servo with boost 1
+   * - DR-23
+     - The sequencer raised READY on the edge that cleared BOOST, so OUT was not valid for about 0.6 us after READY rose.
+     - medium
+     - READY has a count of its own and rises one clock cycle after BOOST's fall, 48.98 us after the release at the latest phase at every corner. The project's own row ready_valid reads OUT from READY's rise to the end of the read: 3.09 pA at worst (ss_cold, -1 nA).
+     - the sequencer's testbench (READY exactly one cycle after BOOST's fall, BOOST no later than 48 us and READY no later than 50 us after the release, at several phases); ready_valid; the planted fault wake_seq_ready_with_boost
+   * - DR-24
+     - A 10 mV, 1 us step on VDD put 1.15 nA into IN at tt, and the input-referred supply gain was 72 nA/V at 100 kHz: the gates of the input pair's cascodes were on VDD, so the IN-side device's drain followed VDD and its gate-drain capacitance charged IN.
+     - high
+     - The input pair's cascodes are now two stacked NMOS a side. The lower one's gate is a level set by a diode above the pair's tail, filtered by a pseudo-resistor onto 6 pF returned to INP and shorted by RST; the upper one's gate is VDD through a pseudo-resistor of 25 to 50 MOhm onto 3 pF to VSS (a pole near 1 to 2 kHz), held at VDD in power-down. So no cascode gate follows VDD at the signal's frequencies. The psr bench reads 0.26 to 0.75 nA/V at 100 kHz over the corners (worst at ff_hot), and CSAOUT/VDD is -38 to -45 dB there.
+     - the psr bench and the project's own row supply_rejection at every corner; ``make supply-step`` outside CI (10.4 pA at tt at commit 86ba89c, against a target of 20 pA)
+   * - DR-25
+     - A move of the channel's VSS against VCM reaches IN through the input pair's bulk; a neighbour's wake-up or the sequencer's clock on shared straps makes such moves.
+     - medium
+     - The psr bench drives the channel's VSS pin alone as well and prints it, with no row: 116 to 137 nA/V at 100 kHz over the corners, CSAOUT following VSS at about 0 dB, a coupling of about 180 to 230 fF into IN. The remedy is the macro's own straps for the logic and a current-free ground for the core's substrate, which is not drawn yet.
+     - the psr bench's VSS figures; open until the macro is drawn
+   * - DR-26
+     - The sequencer's flow die (120 um square for the stock power grid) fits in no free strip beside the core of a 250 um macro, and the stock grid crosses the macro's straps.
+     - medium
+     - Open: the channel is not yet drawn as one macro.
+     - nothing yet
+   * - OWN-1
+     - A draw in which one output stack of the attenuator is about 3.7 times weak leaves the boosted loop ringing slowly, and the step at BOOST's fall follows CSAOUT's remaining error. Found in this project's runs, not by the review: over 20 samples at tt before the CSA's cascodes changed (commit ca8df18), one such draw read 40.2 pA.
+     - medium
+     - Not mended; three recorded attempts are in ``doc/failures.rst``. The draws of the current netlist read 5.18 pA at worst in the wakeup_mismatch row, and a series gate offset on one stack in scratch runs at tt on the servo of commit ca8df18 read 9.4, 6.6 and 24.8 pA at 2.5, 3 and 3.7 times weak on the sink side.
+     - wakeup_mismatch (8 draws); the weak-stack runs are scratch runs, not part of CI
+

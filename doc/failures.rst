@@ -248,5 +248,45 @@ Three attempts were made and recorded, each at tt on the weak-stack cases:
 2. R_b 1.3 and 1.5 times larger: the residuals fell three to ten times, but the step grew, so the error at 3.7 times stayed at 24 to 33 pA, the nominal error rose to 10 pA, and pm_servo at ss_cold with BOOST high fell to 49.5 deg. Raising the integral gain as well cost the margin at ss_cold and tt.
 3. A six-device sink stack, to raise the stack's pole at balance (84 to 110 kHz at ss_cold) and spend it on gain: the best variant read about 22 pA at 3.7 times weak, with the nominal error five times larger and the floor at ff_hot up from 16.9 to 22.9 pA.
 
-None was kept, and wakeup_mismatch stays open with its best figure.
+None was kept, and wakeup_mismatch was left open with its best figure.
 The directions not tried are a shift that is bumpless away from balance (R_b shorted while the steered share still feeds C_s, and the dump after it), a transconductor from C_s whose gain rises with the hold node's swing, where the margin at 1 nA is 68 to 70 deg, and stacks with enough area that such a draw becomes improbable, paid for in pole and floor.
+
+The CSA's new devices changed the mismatch draws of the whole netlist, and in the sign-off runs since (commits c8fb84b and 86ba89c) no draw is that weak: wakeup_mismatch reads 3.83 and 5.18 pA, so the row is off the pending list.
+The sensitivity itself is not mended; it is kept as case OWN-1 of the design review.
+
+VDD into IN through the input pair's cascodes
+---------------------------------------------
+
+The first psr run (extracted core, tt, commit 177bd9f) read 72 nA/V from the channel's VDD pin at 100 kHz, and a 10 mV step on that pin put 1.15 nA into IN.
+The gates of XMCA and XMCB were on VDD, so the IN-side device's drain followed VDD and its gate-drain capacitance, about 110 fF, charged IN; CSAOUT followed VDD at about -5 dB while IN barely moved.
+Referring the fold node to VSS instead would have left the path and taken XM3's headroom at 1.14 V.
+The cascodes are now two stacked NMOS a side, the lower gate from a level over the pair's tail and the upper gate from VDD through a pseudo-resistor onto 3 pF, both filtered, so that neither gate follows VDD at the signal's frequencies.
+
+Parts that still carried VDD to IN
+----------------------------------
+
+With the cascodes mended, smaller paths showed in the psr bench's probes.
+The reset switch's inner PMOS held its gate and its well at VDD, both against IN, while the switch was open; the inner device is now an NMOS on RST (0.15 um by 0.5 um, about 0.2 fC into IN when it opens).
+The power-down cuts of the CSA's mirrors sat on their source side, where the cut's on-resistance, which follows PDB and so VDD, moved the mirrored currents; each cut now sits on its mirror's drain side.
+XCL, the lower level's plate, first returned to VSS, so the level followed VSS and not VCM; it now returns to INP.
+The differentiator's output cut XS6 was widened threefold and its first stage's node N0 given a plate to match the one on N1, so that its own rejection does not spoil the channel's.
+
+The lower level's current without a return
+------------------------------------------
+
+The diode that sets the lower cascode level takes its current from VDD and passes it into the pair's tail.
+Without a sink of its own for that current, the channel's operating point often failed at the slow corners; XMGT now returns it, 0.4 um by 2 um on the NMOS cascode bias.
+
+KLU and the cold corner's operating point
+-----------------------------------------
+
+The first sign-off run with the new CSA (commit c8fb84b) gave no value at ss_cold for the ac, psr and model benches and for one of the servo loop's 32 conditions (BOOST low, no pore current): each operating point failed gmin and source stepping under KLU and came from ngspice's transient fallback, which the posts refuse.
+With no bandwidth or transimpedance at ss_cold, signoff also could not judge the two planted faults on those rows.
+In scratch copies of those decks, ngspice's own solver (Sparse) found every operating point by gmin stepping, at three to four times the run time (13 to 43 s a run), and so did a 1 pS shunt on every node; the shunt was not kept, since it changes the circuit.
+The ac, psr, servo loop and servo benches and the model's AC now run without KLU, and the servo bench's operating point at the fs crossing, which had failed with and without the shunt, converged too (17.7 pA standing, 4.2 nA range, scratch run at commit 86ba89c).
+
+An N-well tie too far from the CSA's bias rows
+----------------------------------------------
+
+The level generators and pseudo-resistors added two PMOS rows at the top of csa_ota, and CI's DRC of csa_core (commit f180903) found the lower edge of the bias row more than the 20 um of LU.a from the nearest N-well tie.
+csa_ota now has a tap row between the output cascodes and the bias row; the core grew from 33,433 to 33,857 um^2, and csa_core passes DRC and LVS.

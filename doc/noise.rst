@@ -3,7 +3,7 @@ Noise by block
 
 The noise row divides the output noise from 1 to 100 kHz by 10 MOhm, and its worst corner is ss_hot, where R_f is 11 % high and the devices are warm.
 The noise bench runs a second ``.noise`` over that band and prints each block's share as the RSS of its devices' own integrated totals, so the shares add in power to the judged figure.
-The table below is from that bench at ss_hot in the sign-off run at commit 280d71b, with the drawn core extracted (capacitance only) and the differentiator and bias from their schematics; the pore carries 100 pA of DC current.
+The table below is from that bench at ss_hot in the sign-off run at commit 86ba89c, with the drawn core extracted (capacitance only) and the differentiator and bias from their schematics; the pore carries 100 pA of DC current.
 
 .. list-table::
    :header-rows: 1
@@ -12,28 +12,29 @@ The table below is from that bench at ss_hot in the sign-off run at commit 280d7
    * - Block
      - pA rms at IN
    * - Whole channel (the noise row)
-     - 4.02
+     - 4.01
    * - Servo
-     - 2.78
+     - 2.79
    * - R_f (200 kOhm at ss_hot)
-     - 2.03
+     - 2.04
    * - CSA
-     - 1.87
+     - 1.85
    * - Differentiator
      - 0.66
    * - Pore model (10 GOhm)
      - 0.47
    * - VCM's 1 kOhm source impedance
-     - 0.22
+     - 0.19
    * - Bias block
-     - 0.18
+     - 0.15
    * - Drawn core's dummy devices and other unmatched devices
      - 0.18
    * - Bench's PMOS bias leg
-     - 0.17
+     - 0.14
    * - Reset switch
-     - 0.06
+     - 0.02
 
+The breakdown inside the servo and the CSA below is from the sign-off run at commit 280d71b, before the CSA's input cascodes were stacked and the reset switch's inner device became an NMOS; it was not rerun since.
 Inside the servo, the output stacks make 1.95 pA: the sink stack carries the pore's 100 pA and its shot noise is the budget's shot line, which no design removes.
 The transconductor from C_s makes 1.90 pA, mostly its diode loads and the copies into the splitter at 3 uA; its tails were raised from 2.4 to 3 uA to give the servo 4 nA of range at ss_cold, which cost about 0.1 pA of the total.
 The proportional and integral pairs make 0.41 and 0.36 pA, and the splitter and mirrors under 0.1 pA.

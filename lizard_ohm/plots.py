@@ -68,8 +68,9 @@ def wakeup(spec):
     for leakage in ("1n", "-1n"):
         folder = _run(spec, "wake", f"tt_ileak_{leakage}")
         time, out, reference = measure.read_table(folder / "wake.txt", 3).T
-        release = measure.read_table_row(folder / "timing.txt", 3)[0]
+        release, _, _, ready_rise = measure.read_table_row(folder / "timing.txt", 4)
         axes.plot((time - release) * 1e6, (out - reference) / Z_T * 1e12, label=f"{leakage}A leakage")
+    axes.axvline((ready_rise - release) * 1e6, color="k", lw=0.8, ls="--", label="READY rises")
     axes.axvline(50, color="k", lw=0.8)
     axes.axhspan(-20, 20, color="0.9", zorder=0)
     axes.set_xlim(0, 60)

@@ -51,7 +51,8 @@ def caption(run):
             "differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status "
             "words say 'schematic' because those two blocks are not drawn. The pd row adds the sequencer as the kit's standard "
             "cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the "
-            "sequencer's rows judge its RTL and its routed layout.")
+            "sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: "
+            "their limits are the project's, in signoff/lizard_ohm.toml.")
 
 
 def main(argv):

@@ -19,7 +19,7 @@ The README explains each block and how the benches drive it.
 | IBIAS | analog in | 5 µA sunk by the channel from the column's PMOS bias leg; cut in power-down |
 | PD | digital in | Power-down, active high, asynchronous |
 | CLK | digital in | Sequencer clock, 1 MHz for the wake-up timing below |
-| READY | digital out | High once the wake-up sequence has ended |
+| READY | digital out | Rises one clock cycle after BOOST's fall, 48 to 49 µs after PD's release at 1 MHz; OUT is valid from its rise |
 | VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
 
 ## Power-down and wake-up
@@ -33,51 +33,56 @@ When PD falls, the sequencer counts CLK edges after its two-flop synchroniser:
 | Event | Clock edges after PD's fall | Time at 1 MHz |
 |---|---|---|
 | RST falls: the CSA starts to integrate and the boosted servo takes the leakage over | 5 | 4 to 5 µs |
-| BOOST falls and READY rises: the servo shifts to its normal gear | 50 | 49 to 50 µs |
-| OUT read by the wakeup row | | 50 to 55 µs |
+| BOOST falls: the servo shifts to its normal gear | 48 | 47 to 48 µs |
+| READY rises: OUT is valid | 49 | 48 to 49 µs |
+| OUT read by the wakeup rows | | 50 to 55 µs |
 
-The range of each time is the phase of PD's fall within the clock period.
+The range of each time is the phase of PD's fall within the clock period; PD is asynchronous.
 The counts are set for a 1 MHz clock, because the boosted servo needs about 40 µs to settle a 1 nA leakage; the logic itself is timed at 100 MHz.
-The gear shift moves no static current, so the error that it leaves does not grow with the leakage: `make wake-sweep` at commit 280d71b read at most 5.3 pA at tt and ff_hot for leakages of −1, −0.3, 0, +0.3 and +1 nA (`wake_sweep.rst`).
-The figure below is the wake bench at tt from the sign-off run of commit e631b70, as OUT less INN (the differentiator's virtual ground, where the awake channel's OUT sits) divided by 10 MΩ; the spikes before 5 µs are the reset, and the one just before 50 µs is BOOST's fall.
+BOOST's fall leaves a spike at OUT of some tens of pA input-referred that is over within about 1 µs, and a settled step of a few pA, so READY rises one cycle later, and at the latest phase both lie before the read: in the sign-off run of commit 86ba89c BOOST fell 2.02 µs before the read and READY rose 48.98 µs after the release at every corner, and OUT stayed within 3.1 pA from READY's rise to the end of the read (the project's own row ready_valid).
+The wake bench releases PD at that latest phase, 20 ns after a CLK rising edge; `make wake-sweep` repeats it over the phase and over the leakage (`wake_sweep.rst`).
+The gear shift moves no static current, so the error that it leaves does not grow with the leakage.
+The figure below is the wake bench at tt from the sign-off run of commit 86ba89c, as OUT less INN (the differentiator's virtual ground, where the awake channel's OUT sits) divided by 10 MΩ; the spikes before 5 µs are the reset, and the one near 48 µs is BOOST's fall.
 
 ![Wake-up at typical with ±1 nA of leakage](wakeup.png)
 
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` at commit e631b70. In the rows marked 'extracted core' the CSA, the servo, C_int and the reset switch are simulated from their extracted layout (capacitance only, fingers merged), and the differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status words say 'schematic' because those two blocks are not drawn. The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout.
+Figures from `signoff run signoff/lizard_ohm.toml` at commit 86ba89c. In the rows marked 'extracted core' the CSA, the servo, C_int and the reset switch are simulated from their extracted layout (capacitance only, fingers merged), and the differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status words say 'schematic' because those two blocks are not drawn. The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 9.8983 | MOhm | tt | 9.8983 | 10.002 | met on the schematic | extracted core |
-| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.07 | MOhm | ss_hot | 8.9561 | 11.07 | met on the schematic | extracted core |
-| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3609 | MHz | ss_hot | 1.3609 | 1.9622 | met on the schematic | extracted core |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0205 | pA | ss_hot | 3.5178 | 4.0205 | met on the schematic | extracted core |
-| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.011 | MOhm | ss_hot | 9.0071 | 11.011 | met on the schematic | extracted core |
-| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.8031 | kHz | ss_hot | 3.8031 | 5.0437 | met on the schematic | extracted core |
-| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 19.108 | pA | ss_cold ileak=-1n | 2.5549 | 19.108 | met on the schematic | extracted core |
-| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 4.1111 | pA | tt ileak=1n sample 2 | 1.7303 | 4.1111 | met on the schematic | extracted core |
-| Supply current in power-down | at most 500 | 431.81 | nA | ff_hot | 73.576 | 431.81 | met on the schematic | extracted core, logic as cells |
-| Active power | at most 2.3 | 0.77788 | mW | tt | 0.77788 | 0.77788 | met on the schematic | extracted core |
-| Servo standing current, no DC pore current | at most 50 | 41.137 | pA | ff_hot | 13.29 | 41.137 | met on the schematic | extracted core |
-| Servo standing current under mismatch | at most 50 | 29.665 | pA | tt sample 11 | 12.506 | 29.665 | met on the schematic | extracted core |
-| Servo range, the lesser of source and sink | at least 3 | 4.0056 | nA | ss_cold | 4.0056 | 4.2 | met on the schematic | extracted core |
-| CSA loop phase margin, reset open and closed | at least 50 | 66.973 | deg | ss_cold rst=1 | 66.973 | 72.263 | met on the schematic | extracted core |
-| Differentiator loop phase margin | at least 50 | 93.006 | deg | ss_hot | 93.006 | 96.817 | met on the schematic | extracted core |
-| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 52.045 | deg | ss_cold boost=1 idc=0 | 52.045 | 78.198 | met on the schematic | extracted core |
-| Untrimmed input-node offset, error in the pore bias | no limit | 0.37048 | mV | tt, sigma of 20 samples | 0.37048 | 0.37048 | measured on the schematic (stretch) | extracted core |
-| Model -3 dB bandwidth against the transistors | at most 10 | 1.3826 | % | tt | 0.71303 | 1.3826 | met on the schematic | model and extracted core |
+| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 9.9384 | MOhm | tt | 9.9384 | 10.057 | met on the schematic | extracted core |
+| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.123 | MOhm | ss_hot | 8.9931 | 11.123 | met on the schematic | extracted core |
+| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3892 | MHz | ss_hot | 1.3892 | 1.991 | met on the schematic | extracted core |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0138 | pA | ss_hot | 3.5434 | 4.0138 | met on the schematic | extracted core |
+| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.062 | MOhm | ss_hot | 9.0646 | 11.062 | met on the schematic | extracted core |
+| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7971 | kHz | ss_hot | 3.7971 | 5.0331 | met on the schematic | extracted core |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.0842 | pA | ff_hot ileak=-1n | 0.25194 | 3.0842 | met on the schematic | extracted core |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.1801 | pA | tt ileak=-1n sample 6 | 0.27735 | 5.1801 | met on the schematic | extracted core |
+| Supply current in power-down | at most 500 | 455.93 | nA | ff_hot | 77.254 | 455.93 | met on the schematic | extracted core, logic as cells |
+| Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met on the schematic | extracted core |
+| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.919 | 36.982 | met on the schematic | extracted core |
+| Servo standing current under mismatch | at most 50 | 27.686 | pA | tt sample 18 | 10.092 | 27.686 | met on the schematic | extracted core |
+| Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met on the schematic | extracted core |
+| CSA loop phase margin, reset open and closed | at least 50 | 65.608 | deg | ff_hot rst=1 | 65.608 | 68.165 | met on the schematic | extracted core |
+| Differentiator loop phase margin | at least 50 | 91.164 | deg | ss_hot | 91.164 | 94.614 | met on the schematic | extracted core |
+| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.923 | deg | ff_hot boost=1 idc=100p | 50.923 | 78.2 | met on the schematic | extracted core |
+| Untrimmed input-node offset, error in the pore bias | no limit | 0.47155 | mV | tt, sigma of 20 samples | 0.47155 | 0.47155 | measured on the schematic (stretch) | extracted core |
+| Model -3 dB bandwidth against the transistors | at most 10 | 0.94165 | % | ff_hot | 0.0090349 | 0.94165 | met on the schematic | model and extracted core |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 6.7347 | ns | tt | 6.7347 | 6.7347 | met | routed layout |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.0759 | ns | tt | 0.0759 | 0.0759 | met | routed layout |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 6.7297 | ns | tt | 6.7297 | 6.7297 | met | routed layout |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.0742 | ns | tt | 0.0742 | 0.0742 | met | routed layout |
 | Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0205 | pA | ss_hot | 3.5178 | 4.0205 | missed on the schematic (stretch) | extracted core |
-| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3609 | MHz | ss_hot | 1.3609 | 1.9622 | missed on the schematic (stretch) | extracted core |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0138 | pA | ss_hot | 3.5434 | 4.0138 | missed on the schematic (stretch) | extracted core |
+| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3892 | MHz | ss_hot | 1.3892 | 1.991 | missed on the schematic (stretch) | extracted core |
+| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.0935 | pA | ss_cold ileak=-1n | 0.47151 | 3.0935 | met on the schematic | extracted core, the project's own row |
+| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.7547 | nA/V | ff_hot | 0.25635 | 0.7547 | met on the schematic | extracted core, the project's own row |
 <!-- end of results -->
 
-The drawn core's own row, the CSA's phase margin on csa_core alone from its extraction, is judged in a configuration of its own, which also requires its DRC and LVS to be clean; it read 66.97° at worst (ss_cold, RST high) in the CI run at commit 0db6857, which ended in SIGNOFF PASS for csa_core as for the channel.
+The drawn core's own row, the CSA's phase margin on csa_core alone from its extraction, is judged in a configuration of its own, which also requires its DRC and LVS to be clean; it read 65.61° at worst (ff_hot, RST high) in `signoff run signoff/csa_core.toml` at commit 86ba89c, which ended in SIGNOFF PASS.
 
 ## Main curves
 
@@ -93,23 +98,53 @@ The bench's pore is the specification's model, 10 GΩ ∥ 1 pF with a noise-free
 ## Noise by block
 
 The noise bench runs a second `.noise` over the band and prints each block's share as the RSS of its devices' own integrated totals, so the shares add in power to the row's figure.
-At ss_hot, the worst corner, in the sign-off run of commit e631b70 (drawn core extracted, differentiator and bias from their schematics, 100 pA of DC pore current):
+At ss_hot, the worst corner, in the sign-off run of commit 86ba89c (drawn core extracted, differentiator and bias from their schematics, 100 pA of DC pore current):
 
 | Block | pA rms at IN, 1 to 100 kHz |
 |---|---|
-| Whole channel (the noise row) | 4.02 |
-| Servo (output stacks' shot noise, transconductor, pairs) | 2.78 |
-| R_f, 200 kΩ at ss_hot | 2.03 |
-| CSA | 1.87 |
+| Whole channel (the noise row) | 4.01 |
+| Servo (output stacks' shot noise, transconductor, pairs) | 2.79 |
+| R_f, 200 kΩ at ss_hot | 2.04 |
+| CSA | 1.85 |
 | Differentiator | 0.66 |
 | Pore model, 10 GΩ | 0.47 |
-| VCM's 1 kΩ source impedance in the bench | 0.22 |
+| VCM's 1 kΩ source impedance in the bench | 0.19 |
 | Drawn core's dummies and unmatched devices | 0.18 |
-| Bias | 0.18 |
-| The bench's PMOS bias leg | 0.17 |
-| Reset switch | 0.06 |
+| Bias | 0.15 |
+| The bench's PMOS bias leg | 0.14 |
+| Reset switch | 0.02 |
 
 The sink stack of the servo carries the pore's 100 pA, and its shot noise is most of the servo's share; `noise.rst` breaks the servo and the CSA down further.
+
+## Supply rejection
+
+The psr bench drives an AC source on the channel's VDD pin alone, with the bias leg, the column reference and VCM on their own quiet supplies, and prints |OUT/VDD| / 10 MΩ, the current at IN that would give the same output, in nA/V.
+A second run drives the channel's VSS pin alone against the bench's ground.
+The project's own row supply_rejection holds the VDD figure at 100 kHz to at most 2 nA/V at every corner; the VSS figures have no row.
+From the sign-off run of commit 86ba89c (drawn core extracted, differentiator and bias from their schematics, 100 pA of DC pore current), from VDD in nA/V:
+
+| Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz | CSAOUT/VDD at 100 kHz (dB) |
+|---|---|---|---|---|---|
+| tt | 0.153 | 0.175 | 0.467 | 4.17 | -41.3 |
+| ss_cold | 0.146 | 0.189 | 0.256 | 1.9 | -44.8 |
+| ss_hot | 0.264 | 0.318 | 0.62 | 4.06 | -43.2 |
+| ff_hot | 0.17 | 0.175 | 0.755 | 7.26 | -37.8 |
+
+From VSS, in nA/V:
+
+| Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz | CSAOUT/VSS at 100 kHz (dB) |
+|---|---|---|---|---|---|
+| tt | 0.888 | 16.5 | 124 | 1096 | 0.2 |
+| ss_cold | 1.14 | 15.9 | 132 | 1114 | -0.9 |
+| ss_hot | 1.3 | 17.7 | 137 | 1156 | -0.7 |
+| ff_hot | 0.646 | 17.6 | 116 | 1054 | 1.3 |
+
+VDD reaches IN with under 1 nA/V up to 100 kHz and 1.9 to 7.3 nA/V at 1 MHz: the input pair's cascodes take their gates from filtered levels, so CSAOUT follows VDD at about −40 dB (before that change the figure was 72 nA/V at 100 kHz at tt).
+VSS is another matter: CSAOUT follows it at about 0 dB and 116 to 137 nA/V reach IN at 100 kHz, which the bench reads as a coupling of 180 to 230 fF into IN, of the size of the input pair's gate-bulk capacitance (the path has not been probed device by device).
+So 1 mV on the channel's VSS against VCM's ground reads as 0.1 to 0.14 nA at 100 kHz.
+A column of channels should give the core a ground of its own that carries no switching current, and keep the sequencer's logic on straps of its own.
+`make supply-step` runs a 10 mV step with 1 µs edges on the channel's VDD pin at tt, outside CI, and reads OUT against its own line before each edge over the 20 µs after it.
+At commit 86ba89c (drawn core extracted, differentiator and bias from their schematics) the largest error was 10.4 pA input-referred after the rise and 10.3 pA after the fall, and 1.5 pA was left 18 to 20 µs after each edge; before the cascodes' change the same step gave 1.15 nA.
 
 ## Crossings
 
@@ -123,16 +158,16 @@ The CSA's margin with RST high at sf, first not measured for the same reason, re
 
 The Verilog-A model (`model/lizard_ohm.va`, compiled by OpenVAF) is the channel as its small-signal circuit: the CSA as a transconductor g_m1 with its gain, C_in at IN, its load C_L and C_int in feedback; the differentiator's C_d, R_f ∥ C_f and a single-pole OTA of finite GBW, which gives the coupled second-order response; the PI servo's G_p, G_i, C_s and R_b through the attenuator's ratio N, with BOOST as its gear; and white and 1/f noise densities for the CSA, the differentiator, the servo and IN.
 The model bench takes every parameter from runs of the blocks at the same corner through signoff's header and netlist (the passives from their own runs, g_m1 and the servo's gains from the transistors' operating points, the rest from the channel's own AC and `.noise`), and then runs the model's AC beside the transistors' AC.
-In the sign-off run of commit e631b70:
+In the sign-off run of commit 86ba89c:
 
 | Corner | Model bandwidth (MHz) | Transistors (MHz) | Error (%) | Model Z_T at 100 kHz (MΩ) | Transistors (MΩ) | Model noise (pA) | Transistors (pA) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.683 | 1.660 | 1.38 | 9.93 | 9.95 | 3.64 | 3.52 |
-| ss_cold | 1.426 | 1.410 | 1.08 | 10.88 | 10.86 | 3.71 | 3.58 |
-| ss_hot | 1.378 | 1.361 | 1.23 | 11.01 | 11.01 | 4.18 | 4.02 |
-| ff_hot | 1.976 | 1.962 | 0.71 | 9.01 | 9.01 | 3.71 | 3.60 |
+| tt | 1.685 | 1.685 | 0.01 | 9.95 | 10.01 | 3.66 | 3.55 |
+| ss_cold | 1.431 | 1.432 | 0.02 | 10.91 | 10.91 | 3.71 | 3.59 |
+| ss_hot | 1.387 | 1.389 | 0.19 | 11.04 | 11.06 | 4.15 | 4.02 |
+| ff_hot | 1.972 | 1.991 | 0.94 | 9.03 | 9.06 | 3.73 | 3.62 |
 
-The parameters at tt were g_m1 = 4.55 mS, C_in = 0.52 pF, a differentiator GBW of 70.7 MHz, N = 1191 and K = 9.89.
+The parameters at tt were g_m1 = 4.45 mS, C_in = 0.52 pF, a differentiator GBW of 70.4 MHz, N = 1198, K = 10.2 and R_b = 1.12 MΩ.
 The model leaves out the CSA's fold-node poles and the boosted integrator's leak below a few hundred hertz.
 
 `make record` runs 20 ms of 500 pA translocation steps on the model at tt: seeded exponential dwell times with a 20 µs floor, 20 ns edges on a 100 pA baseline, and the pore model's noise-free DC.
@@ -145,24 +180,25 @@ Over that 200 µs stretch of the same input the model's OUT stays within 0.10 mV
 
 ## The sequencer's logic
 
-The sequencer is 38 standard cells of sg13g2_stdcell (11 flip-flops, the integrated clock gate sg13g2_lgcp_1 and 26 others), 760 µm² of cells, taken through OpenROAD-flow-scripts by `make flow` on a 120 µm by 120 µm die.
-In the sign-off run of commit e631b70 its routed layout has no routing violation, and with a 5 % derate its worst setup slack at 100 MHz is 6.73 ns (slow corner, 1.08 V and 125 °C) and its worst hold slack 0.076 ns (fast corner, 1.32 V and −40 °C).
-Its self-checking testbench (at 100 MHz and 1 MHz, with PD released for one cycle, asserted again in mid-sequence, glitched and with the clock stopped) and its reset test from an unknown state both count no failure.
+The sequencer is 44 standard cells of sg13g2_stdcell (11 flip-flops, the integrated clock gate sg13g2_lgcp_1 and 32 others), 867 µm² of design area by the flow's final report, taken through OpenROAD-flow-scripts by `make flow` on a 120 µm by 120 µm die.
+READY's own count, one cycle after BOOST's fall, took it from 38 cells.
+In the sign-off run of commit 86ba89c its routed layout has no routing violation, and with a 5 % derate its worst setup slack at 100 MHz is 6.73 ns (slow corner, 1.08 V and 125 °C) and its worst hold slack 0.074 ns (fast corner, 1.32 V and −40 °C).
+Its self-checking testbench (at 100 MHz and 1 MHz, with PD released for one cycle, asserted again in mid-sequence, glitched, with the clock stopped, and at several phases of PD's release, where it checks READY exactly one cycle after BOOST's fall, BOOST no later than 48 µs and READY no later than 50 µs after the release) and its reset test from an unknown state both count no failure.
 
-The pd bench carries the routed netlist on the kit's standard-cell transistors with a running 1 MHz clock, so the power-down current includes the logic:
+The pd bench carries the routed netlist on the kit's standard-cell transistors with a running 1 MHz clock, so the power-down current includes the logic (sign-off run of commit 86ba89c):
 
 | Corner | Power-down current (nA) | Of it the logic (nA) |
 |---|---|---|
-| tt | 94.6 | 88.0 |
-| ss_cold | 73.6 | 70.6 |
-| ss_hot | 83.7 | 74.7 |
-| ff_hot | 431.8 | 325.5 |
+| tt | 98.8 | 88.9 |
+| ss_cold | 77.3 | 70.9 |
+| ss_hot | 86.5 | 74.9 |
+| ff_hot | 455.9 | 339.8 |
 
-At ff_hot the flip-flops' leakage and the clock's input cells draw most of it, and the row holds with 68 nA to spare.
+At ff_hot the flip-flops' leakage and the clock's input cells draw most of it, and the row holds with 44 nA to spare.
 
 ## Layout
 
-The drawn core (the CSA, the servo, C_int and the reset switch) is 186 µm by 151 µm, drawn by `layout/csa_core.py` from the kit's PCells with the CSA's input pair in common centroid with dummies.
+The drawn core (the CSA, the servo, C_int and the reset switch) is 208.9 µm by 162.1 µm, drawn by `layout/csa_core.py` from the kit's PCells with the CSA's input pair in common centroid with dummies.
 The differentiator and the bias are not drawn yet.
 
 ![Layout of csa_core](csa_core.png)
