@@ -1,7 +1,7 @@
 * Lizard-Ohm servo: standing current, range and the output devices' own current at V_GS = 0
 .param idc=0
 * No KLU: with it the drawn core's operating point at the fs crossing failed every stepping, with or
-* without a 1 pS shunt; ngspice's own solver (Sparse) finds it at every corner and at fs, about three times slower.
+* without a 1 pS shunt; ngspice's own solver (Sparse) finds it at every corner and crossing, about three times slower.
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13

@@ -39,13 +39,13 @@ The sign-off corners pair slow devices with low supply and high-value passives, 
      - 70 C
      - wcs
 
-The benches are loop_csa (the CSA and the reset switch), loop_diff (the differentiator), servo, pd (the bias and power-down), ac (the whole chain) and wake (the channel with its sequencer).
-The figures below are from that target at commit 280d71b, with the drawn core extracted and the differentiator and bias from their schematics.
+The benches are loop_csa (the CSA and the reset switch), loop_diff (the differentiator), servo, pd (the bias and power-down), ac (the whole chain), wake (the channel with its sequencer, PD released at the latest phase) and psr (supply rejection from the channel's VDD pin).
+The figures below are from that target at commit 86ba89c, with the drawn core extracted and the differentiator and bias from their schematics.
 The servo bench's range prints 4.2 nA where the servo holds to the end of its sweeps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 9 9 11 9 9 9 18
+   :widths: 14 12 8 9 9 8 9 11 12 10
 
    * - Crossing
      - pm_csa rst 0 / 1 (deg)
@@ -56,63 +56,70 @@ The servo bench's range prints 4.2 nA where the servo holds to the end of its sw
      - Z_T (MOhm)
      - BW (MHz), HP (kHz)
      - wake error +1 / -1 nA (pA)
+     - VDD at 100 kHz (nA/V)
    * - sf
-     - 69.9 / 69.0
-     - 96.1
-     - 22.7
+     - 67.7 / 67.1
+     - 93.8
+     - 21.9
      - 4.2
-     - 6.5
-     - 9.94
-     - 1.67, 4.73
-     - 2.9 / 2.6
+     - 105
+     - 9.99
+     - 1.69, 4.72
+     - 0.5 / 0.5
+     - 0.46
    * - fs
-     - 69.7 / 68.4
-     - 96.4
-     - not measured
-     - not measured
-     - 9.3
-     - 9.97
-     - 1.65, 5.34
-     - 4.1 / 2.4
+     - 67.9 / 66.8
+     - 94.5
+     - 17.7
+     - 4.2
+     - 102
+     - 10.03
+     - 1.68, 5.33
+     - 0.1 / 0.2
+     - 0.47
    * - ff_hot_low
-     - 72.7 / 69.8
-     - 95.1
-     - 36.2
+     - 67.5 / 64.9
+     - 92.9
+     - 34.7
      - 4.2
-     - 101
-     - 8.99
-     - 1.93, 4.13
-     - 6.2 / 4.0
+     - 404
+     - 9.05
+     - 1.97, 4.11
+     - 3.0 / 3.3
+     - 0.73
    * - ss_cold_high
-     - 67.1 / 67.1
-     - 97.3
-     - 15.7
+     - 69.3 / 69.3
+     - 95.2
+     - 15.0
      - 4.2
-     - 3.2
-     - 10.88
-     - 1.42, 4.42
-     - 9.0 / 18.8
+     - 87
+     - 10.92
+     - 1.44, 4.41
+     - 1.0 / 3.3
+     - 0.41
    * - ss_bcs_passives
-     - 67.5 / 66.9
-     - 90.9
-     - 21.5
+     - 63.6 / 63.2
+     - 89.6
+     - 21.3
      - 4.2
-     - 8.9
-     - 8.99
-     - 1.94, 4.23
-     - 4.2 / 3.3
+     - 86
+     - 9.04
+     - 1.98, 4.21
+     - 1.0 / 0.9
+     - 0.67
    * - ff_wcs_passives
-     - 74.8 / 72.4
-     - 97.2
-     - 41.2
+     - 72.4 / 70.4
+     - 94.6
+     - 37.0
      - 4.2
-     - 106
-     - 11.03
-     - 1.37, 3.88
-     - 9.7 / 13.0
+     - 456
+     - 11.09
+     - 1.39, 3.85
+     - 3.3 / 1.7
+     - 0.69
 
-Every figure that was measured meets its row.
-At sf the CSA's reset-loop bench (rst = 1) first reached its operating point only through ngspice's transient fallback, which the post refuses.
-With RST high the loop bench now adds a 1 pS shunt from every node to ground, and ``signoff sim crossings/lizard_ohm.toml loop_csa --corner sf,fs`` with the loop bench of commit 501b681 read 69.0 deg there; the other three sf and fs figures of that run are within 0.01 deg of the table's.
-At fs the servo bench's operating point does not converge at all, with or without that shunt, and that case stands in ``signoff/pending``.
-The wake-up error is largest at ss_cold_high (18.8 pA at -1 nA), close to the 19.1 pA of the ss_cold corner, where the boosted loop settles slowest.
+Every figure meets its row, and the supply gain from VDD stays under the project's 2 nA/V.
+The servo bench's operating point at fs, which had not converged under KLU, converges with ngspice's own solver.
+The wake bench at ss_bcs_passives and -1 nA first gave no figure, because ngspice had written one time point four times over at a clock edge and the post refused the time axis; the post now drops a row equal to the one before it, and a rerun of that case (``signoff sim crossings/lizard_ohm.toml wake --corner ss_bcs_passives --at ileak=-1n``, which repeated the same point) read by the mended post gives the figure in the table (0.93 pA, and 1.16 pA from READY's rise).
+The wake-up error is largest at ss_cold_high (3.3 pA at -1 nA) and ff_wcs_passives (3.3 pA at +1 nA), close to the 3.1 pA of the sign-off corners, and under the 10 pA that the design allows itself.
+The power-down current is largest at ff_wcs_passives (456 nA), as at ff_hot.

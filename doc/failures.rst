@@ -141,7 +141,7 @@ At ss_cold and +3 nA, 10 pS read 9 deg less than 1 pS; at ss_cold and 100 pA, wh
 The loop bench now adds the 1 pS shunt only at the ends of the range (more than 1 nA either way), where every case then converged.
 An .option inside .if is applied whatever the condition in ngspice 45, so the shunt is an expression of the pore current.
 The CSA's loop bench met the same at the sf crossing with RST high, and adds the same shunt whenever RST is high; with RST low it is left out, because there it broke the operating point at ff_hot.
-The servo bench's operating point at the fs crossing fails with and without the shunt, and stays open.
+The servo bench's operating point at the fs crossing failed with and without the shunt, until the bench dropped KLU (below).
 
 Power-down current of the routed sequencer
 ------------------------------------------
@@ -290,3 +290,10 @@ An N-well tie too far from the CSA's bias rows
 
 The level generators and pseudo-resistors added two PMOS rows at the top of csa_ota, and CI's DRC of csa_core (commit f180903) found the lower edge of the bias row more than the 20 um of LU.a from the nearest N-well tie.
 csa_ota now has a tap row between the output cascodes and the bias row; the core grew from 33,433 to 33,857 um^2, and csa_core passes DRC and LVS.
+
+A time point written four times
+-------------------------------
+
+In ``make crossings`` at commit 86ba89c the wake bench at ss_bcs_passives and -1 nA gave no figure: ngspice had written the point at 47.002 us, a clock edge, four times with the same values, and the post refuses a time axis that does not rise strictly.
+A row equal to the one before it in every column carries nothing, so the table reader now drops it; a repeated time with other values is still refused.
+

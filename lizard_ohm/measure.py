@@ -56,7 +56,10 @@ def read_table(path, columns):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
-    return table
+    # ngspice writes some transient points more than once at a breakpoint (seen at a clock edge under
+    # d_cosim); a row equal to the one before it in every column adds nothing, so it is dropped here
+    repeated = np.concatenate(([False], np.all(table[1:] == table[:-1], axis=1)))
+    return table[~repeated]
 
 
 def _rising(x, what):

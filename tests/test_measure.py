@@ -261,6 +261,15 @@ def test_table_reads_columns(tmp_path):
     assert measure.read_table(path, 2).shape == (2, 2)
 
 
+def test_a_repeated_row_is_dropped_and_a_repeated_time_with_new_values_is_kept(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text("1 5\n2 6\n2 6\n2 6\n3 7\n3 8\n")
+    table = measure.read_table(path, 2)
+    assert table.tolist() == [[1, 5], [2, 6], [3, 7], [3, 8]]
+    with pytest.raises(measure.MeasureError):
+        measure.settling_error(table[:, 0], table[:, 1], table[:, 1], 1, 3, 1)
+
+
 @pytest.mark.parametrize("text", ["", "1 2\n", "1 2\n3\n", "1 2\n3 nan\n", "1 2\n3 x\n"])
 def test_garbled_table_fails(tmp_path, text):
     path = tmp_path / "a.txt"

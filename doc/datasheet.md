@@ -149,9 +149,8 @@ At commit 86ba89c (drawn core extracted, differentiator and bias from their sche
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow (`make crossings`): sf and fs at 1.2 V and 27 °C, fast devices at 1.14 V and 70 °C, slow devices at 1.26 V and 0 °C, and slow devices with bcs passives and fast devices with wcs passives.
-In that run, at commit 280d71b, every figure that was measured met its row, and the wake-up error was largest with slow devices at 1.26 V and 0 °C (18.8 pA at −1 nA).
-The servo bench's operating point at fs did not converge, so its standing current and range there are not measured, and that case is listed as open.
-The CSA's margin with RST high at sf, first not measured for the same reason, reads 69.0° with the loop bench of commit 501b681.
+In that run, at commit 86ba89c, every figure met its row: the wake-up error at the latest phase was 3.3 pA at most (slow devices at 1.26 V and 0 °C, and fast devices with wcs passives), the supply gain from VDD at 100 kHz 0.73 nA/V at most, and the power-down current 456 nA at most (fast devices with wcs passives).
+One wake run first gave no figure because ngspice wrote a time point four times, and its figure comes from a rerun read by the mended post.
 `crossings.rst` has every figure.
 
 ## The model
