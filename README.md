@@ -159,7 +159,7 @@ make test                                                   # the measurement te
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep`, `make supply-step` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
-`.ci/run` on a clean clone with an empty HOME at commit 79fd1ca, with both configurations, took 943 s of wall time on 8 cores and 96.0 minutes of CPU time, while `make crossings` ran on the same machine, and ended in SIGNOFF PASS for csa_core and for the channel, with the figures of the table above and all four planted faults caught.
+`.ci/run` on a clean clone with an empty HOME at commit 756f933, with both configurations, took 884 s of wall time on 8 cores and 88.4 minutes of CPU time, while other runs shared the machine, and ended in SIGNOFF PASS for csa_core and for the channel, with the figures of the table above and all four planted faults caught.
 
 ## Layout of the repository
 
