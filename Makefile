@@ -18,9 +18,9 @@ build/rtl/wake_seq.vvp: rtl/wake_seq_pins.sv rtl/wake_seq.sv rtl/clock_gate.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-layout: build/layout/csa_core.gds
+layout: build/layout/csa_core.gds build/layout/bias.gds
 
-build/layout/csa_core.gds: layout/csa_core.py $(CORE_SCHEMATICS)
+build/layout/csa_core.gds build/layout/bias.gds &: layout/csa_core.py $(CORE_SCHEMATICS) spice/bias.spice
 	$(PYTHON_EXE) layout/csa_core.py --png
 
 extract: build/extracted/csa_core_merged.spice

@@ -64,6 +64,9 @@ LOGIC_PITCH = 1.8
 MIRROR_ROWS_N, MIRROR_ROWS_P = 4, 8
 SEGMENT = 14.0
 
+# bias floorplan
+BUFFER_COLUMN = 3.0
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -1335,6 +1338,81 @@ def csa_core(layout, kit, ota, reset, servo):
     return cell
 
 
+def draw_bias(layout, kit):
+    ports, devices = read_subckt("bias")
+
+    # PMOS master and outputs: each cell of a 2 by 13 grid holds one self-cascode unit, each device's cells
+    # point symmetric about the grid's centre, the servo's one unit and a master unit in the middle column
+    halves = {"R": ("XPML", "XPMU"), "C": ("XCL", "XCU"), "D": ("XDL", "XDU"), "S": ("XSL", "XSU")}
+    pattern = "CDRDCDSCDRCDC"
+    grid = [pattern, pattern[::-1].replace("S", "R")]
+    lower_cell, upper_cell = (kit.cell("pmos", w=snap(devices[name]["w"] / devices[name]["ng"]),
+                                       l=devices[name]["l"], ng=1) for name in halves["R"])
+    lower_width, upper_width = (max(box[2] for box in kit.boxes(cell, ACTIV)) for cell in (lower_cell, upper_cell))
+    pitch = lower_width + DEVICE_GAP
+
+    # the upper half centred over the lower, both rows flush, the first unit sharing a strip with its dummy
+    # Each row keeps its own gate bar: the halves' bars differ in length, and the contacts of two unequal bars
+    # drawn over each other merge into slots that the deck refuses.
+    def units(letters, half):
+        first = lower_width - 0.30 + (lower_width - upper_width) / 2 * half
+        lead = [first - (upper_width - 0.30)] if half else []
+        row = lead + [("dummy",)]
+        for index, letter in enumerate(letters):
+            if index:
+                row.append(("at", first + index * pitch))
+            row.append((halves[letter][half], 1, "s"))
+        return row + [("dummy",)]
+
+    mirror_p = []
+    for number, letters in enumerate(grid):
+        mirror_p += [MosRow(f"lower_{number}", devices, "pmos", units(letters, 0), flush=True),
+                     MosRow(f"upper_{number}", devices, "pmos", units(letters, 1), flush=True)]
+
+    # NMOS reference and its copy, the upper halves in common centroid over the lower halves
+    order = [("XNRU", "s"), ("XNMU", "s"), ("XNMU", "d"), ("XNRU", "s"), ("XNRU", "d"), ("XNMU", "s"),
+             ("XNMU", "d"), ("XNRU", "s")]
+    upper_n = [("dummy",)] + [(name, 1, left) for name, left in order] + [("dummy",)]
+    lower_n = [("dummy",), ("XNRL", 1, "d"), ("XNML", 1, "s"), ("dummy",)]
+
+    # the buffers in columns after the PDB switches, so that each gate net's NMOS and PMOS bars overlap
+    def columns(kind):
+        return [unit for stage in (1, 2, 3) for unit in (("at", BUFFER_COLUMN + (stage - 1) * LOGIC_PITCH),
+                                                          (f"XI{stage}{kind}", 1, "s"))]
+
+    rows = [
+        TapRow("substrate", "ptap1"),
+        MosRow("switches_n", devices, "nmos", [("XSR", 1, "s"), ("XSM", 1, "s")] + columns("N")
+               + [("XPDR", 1, "d")], flush=True),
+        TapRow("well", "ntap1", gap_below=1.2),
+        MosRow("switches_p", devices, "pmos", [("XPUG", 1, "s")] + columns("P")[:-1]
+               + chained(devices, ["XI3P", "XCS", "XSPM", "XSS", "XDS"]), flush=True),
+        TapRow("well_mirror", "ntap1"),
+        *mirror_p[:2],
+        TapRow("well_middle", "ntap1"),
+        *mirror_p[2:],
+        TapRow("well_top", "ntap1"),
+        TapRow("substrate_mirror", "ptap1"),
+        MosRow("lower_n", devices, "nmos", lower_n),
+        MosRow("upper_n", devices, "nmos", upper_n),
+        TapRow("substrate_top", "ptap1"),
+    ]
+    exits = {net: "bottom" for net in ports}
+    block = Block(layout, kit, "bias", ports, rows, exits=exits).build(wells=[("well", "well_top")])
+
+    # VDD and VSS as Metal5 straps along the bottom edge, for the macro's column straps
+    canvas, width = block.canvas, block.width
+    for index, net in enumerate(("VSS", "VDD")):
+        y = -1.2 - index * 2.0
+        x = block.spines[net]
+        canvas.box(METAL[4], x - TRACK / 2, y - 0.3, x + TRACK / 2, 0.3)
+        canvas.via(4, x, y)
+        canvas.box(METAL[5], -width / 2, y - 0.6, width / 2, y + 0.6)
+        canvas.label(5, net, -width / 2 + 1.0, y)
+    canvas.box(BOUNDARY, -width / 2, -3.8, width / 2, block.height)
+    return block
+
+
 def picture(gds, png, width=900):
     """A small picture of the core in the kit's layer colours"""
     view = pya.LayoutView()
@@ -1374,7 +1452,8 @@ def main():
     reset = reset_switch(layout, kit)
     servo = draw_servo(layout, kit)
     core = csa_core(layout, kit, ota, reset, servo)
-    for cell in (ota.cell, reset.cell, servo.cell, core):
+    bias = draw_bias(layout, kit)
+    for cell in (ota.cell, reset.cell, servo.cell, core, bias.cell):
         box = cell.dbbox()
         print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um")
         write(layout, cell, os.path.join(OUT, cell.name + ".gds"))

@@ -21,6 +21,8 @@ RANGE_LIMIT_V = 0.05        # CSAOUT off VCM by this much: the servo no longer h
 WAKE_READ = (50e-6, 55e-6)   # read window after the release of PD
 C_INT = 200e-15
 SUPPLY_POINTS = {"1khz": 1e3, "10khz": 10e3, "100khz": 100e3, "1mhz": 1e6}
+# the bias's outputs in units of its PMOS master, which carries IBIAS in five
+BIAS_RATIOS = {"csa": 2.0, "diff": 2.0, "servo": 0.2}
 
 
 def _folder():
@@ -123,6 +125,16 @@ def servo(folder):
     return {"range_na": min(below, above) * 1e9, "sink_range_na": above * 1e9, "source_range_na": below * 1e9}
 
 
+def bias(folder):
+    reference, *outputs, supply_current, supply = measure.read_table_row(folder / "bias_currents.txt", 6)
+    if not reference > 0:
+        raise measure.MeasureError("no current flows in IBIAS")
+    figures = {f"{name}_pct": (current / reference / ratio - 1) * 100
+               for (name, ratio), current in zip(BIAS_RATIOS.items(), outputs)}
+    return {"deviation_pct": max(abs(value) for value in figures.values())} | figures | {
+        "ibias_ua": reference * 1e6, "power_uw": supply_current * supply * 1e6}
+
+
 def settled_operating_point(folder):
     """Refuse a run whose operating point came from ngspice's transient fallback, which can land railed."""
     log = folder / "run.log"
@@ -148,9 +160,9 @@ def main(argv):
     return 0
 
 
-OPERATING_POINT_BENCHES = ("noise", "ac", "loop", "servo", "psr")
+OPERATING_POINT_BENCHES = ("noise", "ac", "loop", "servo", "psr", "bias")
 FIGURES = {"noise": noise, "ac": ac, "loop": loop, "wake": wake, "step": step, "servo": servo, "psr": psr,
-           "supply_step": supply_step}
+           "supply_step": supply_step, "bias": bias}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -184,3 +184,22 @@ def test_supply_step_reads_both_edges(tmp_path):
     assert float(figures["fall_error_pa"]) == pytest.approx(2000, rel=0.02)
     assert float(figures["error_pa"]) == pytest.approx(3000, rel=0.01)
     assert float(figures["rise_settled_pa"]) == pytest.approx(600, rel=0.01)
+
+
+def test_bias_deviation_is_the_largest_of_the_three(tmp_path):
+    (tmp_path / "bias_currents.txt").write_text("5e-6 10.3e-6 9.9e-6 0.98e-6 26e-6 1.2\n")
+    (tmp_path / "run.log").write_text("")
+    code, figures = run_post(tmp_path, "bias")
+    assert code == 0
+    assert float(figures["csa_pct"]) == pytest.approx(3.0)
+    assert float(figures["diff_pct"]) == pytest.approx(-1.0)
+    assert float(figures["servo_pct"]) == pytest.approx(-2.0)
+    assert float(figures["deviation_pct"]) == pytest.approx(3.0)
+    assert float(figures["power_uw"]) == pytest.approx(31.2)
+
+
+def test_bias_refuses_a_dead_reference(tmp_path):
+    (tmp_path / "bias_currents.txt").write_text("0 1e-12 1e-12 1e-12 1e-9 1.2\n")
+    (tmp_path / "run.log").write_text("")
+    code, figures = run_post(tmp_path, "bias")
+    assert code != 0 and not figures
