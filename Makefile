@@ -7,6 +7,7 @@ CROSSING_BENCHES := loop_csa loop_diff servo pd ac wake psr
 LEAKAGES := -1n,-0.3n,0,0.3n,1n
 PD_PHASES := 0.02,0.25,0.5,0.75,0.98
 CORE_SCHEMATICS := spice/csa_core.spice spice/csa_ota.spice spice/servo.spice spice/reset_switch.spice
+DIFFERENTIATOR_SCHEMATICS := spice/differentiator.spice spice/diff_ota.spice
 
 .PHONY: all rtl layout extract flow model test seq tt signoff crossings wake-sweep supply-step record clean
 
@@ -18,9 +19,10 @@ build/rtl/wake_seq.vvp: rtl/wake_seq_pins.sv rtl/wake_seq.sv rtl/clock_gate.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-layout: build/layout/csa_core.gds
+layout: build/layout/csa_core.gds build/layout/differentiator.gds
 
-build/layout/csa_core.gds: layout/csa_core.py $(CORE_SCHEMATICS)
+build/layout/csa_core.gds build/layout/differentiator.gds &: layout/csa_core.py $(CORE_SCHEMATICS) \
+		$(DIFFERENTIATOR_SCHEMATICS)
 	$(PYTHON_EXE) layout/csa_core.py --png
 
 extract: build/extracted/csa_core_merged.spice

@@ -15,7 +15,7 @@ xchannel vdd 0 in out vcm ibias pdin rst boost channel
 .control
 tran 10n 66u
 set wr_singlescale
-wrdata wake.txt v(out) v(xchannel.xsplit.inn)
+wrdata wake.txt v(out) v(xchannel.xsplit.xdifferentiator.inn)
 let half_supply = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran release when v(pdin)=$&half_supply fall=1
 meas tran rst_fall when v(rst)=$&half_supply fall=1 td=$&release

@@ -1,9 +1,10 @@
-"""Lizard-Ohm drawn core: csa_ota, reset_switch, servo and csa_core from the kit's PCells"""
+"""Lizard-Ohm drawn blocks from the kit's PCells: the core (csa_ota, reset_switch, servo) and the differentiator"""
 
 import argparse
 import math
 import os
 import sys
+import types
 from collections import Counter
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
@@ -53,6 +54,13 @@ OTA_NETS = {"VDD": "VDD", "VSS": "VSS", "INP": "VCM", "INN": "IN", "OUT": "DRIVE
             "PD": "PD", "PDB": "PDB", "RST": "RST"}
 RESET_NETS = {"VDD": "VDD", "VSS": "VSS", "IN": "IN", "CSAOUT": "CSAOUT", "VCM": "VCM", "RST": "RST"}
 RESET_GAP = 4.0
+
+# differentiator floorplan
+# R_f in ten segments: each joint adds two heads, and the ten simulate 0.63 % over the schematic's one device.
+FEEDBACK_SEGMENT = 40.0
+CD_SLOT = 2.8
+STRIP_GAP = 2.0
+STRAP_WIDTH = 2.0
 
 # servo floorplan
 # The RST columns sit at the far end from boost_late_b. The start-up switches' wires leave from there to the
@@ -679,7 +687,7 @@ class Block:
         for piece in pieces:
             by_net.setdefault(piece.net, []).append(piece)
         wanted = {net: self._room(group) for net, group in by_net.items()
-                  if len(group) > 1 or net in self.ports}
+                  if len(group) > 1 or net in self.ports or net in self.exits}
         # A quiet net's spine keeps an empty slot on either side.
         taken, spines = [], {}
         order = sorted(wanted, key=lambda net: (net not in self.sides, net not in self.quiet,
@@ -1335,6 +1343,159 @@ def csa_core(layout, kit, ota, reset, servo):
     return cell
 
 
+def differentiator(layout, kit):
+    ports, parts = read_subckt("differentiator")
+    ota_ports, ota = read_subckt("diff_ota")
+    nets = dict(zip(ota_ports, parts.pop("xdiff")["nets"]))
+    devices = {name: dict(spec, nets=[nets.get(net, net) for net in spec["nets"]]) for name, spec in ota.items()}
+    devices.update(parts)
+
+    class Resistors(ResRow):
+        """The OTA's resistors as full-length segments, one group for each length, then R_f as a serpentine
+        between two dummy segments, each shorted on Metal1 and tied to VSS"""
+
+        def __init__(self, name, devices, groups):
+            super().__init__(name, devices, [])
+            self.groups = groups
+
+        def plan(self, kit):
+            self.places, self.pins, self.spans, self.slots, heads = [], [], [], [], []
+            x = 0.0
+            for segments in self.groups:
+                part = ResRow(self.name, self.devices, segments)
+                part.plan(kit)
+                self.places += [(cell, x0 + x) for cell, x0 in part.places]
+                self.pins += [pin.shifted(x, 0) for pin in part.pins]
+                self.spans.append((x, x + part.width, part.length))
+                heads += [part.head_low, part.head_high]
+                x += part.width + 1.0
+            # Serpentine plans rhigh, so it is handed a kit that draws rppd.
+            feedback = Serpentine(self.name, self.devices, [("xrf", "INN", "OUT")], FEEDBACK_SEGMENT)
+            feedback.plan(types.SimpleNamespace(cell=lambda name, **params: kit.cell("rppd", **params),
+                                                boxes=kit.boxes))
+            offset = x + RES_PITCH
+            last = offset + feedback.width + RES_PITCH - 0.5
+            self.places += [(cell, x0 + offset) for cell, x0 in feedback.places]
+            self.pins += [pin.shifted(offset, 0) for pin in feedback.pins]
+            self.bridges = [(x0 + offset, y0, x1 + offset, y1) for x0, y0, x1, y1 in feedback.bridges]
+            dummy = feedback.places[0][0]
+            low, high = sorted(kit.boxes(dummy, METAL[1]), key=lambda b: b[1])
+            for x0 in (x, last):
+                self.places.append((dummy, x0))
+                self.bridges.append((x0 + low[0], low[1], x0 + low[2], high[3]))
+                self.pins.append(Pin("VSS", "strap", x0 + low[0], x0 + low[2], low[1], low[3], "below"))
+            self.spans.append((x, last + 0.5, feedback.length))
+            self.width = last + 0.5
+            self.length = self.top = max(span[2] for span in self.spans)
+            self.head_low = min(heads + [feedback.head_low])
+            self.head_high = max(heads + [feedback.head_high])
+
+        def draw(self, canvas, dx, dy):
+            for cell, x in self.places:
+                canvas.place(cell, x + dx, dy)
+            for x0, y0, x1, y1 in self.bridges:
+                canvas.box(METAL[1], x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+            for x0, x1, length in self.spans:
+                canvas.box(PSD, x0 + dx - 0.18, dy - 0.61, x1 + dx + 0.18, dy + length + 0.61)
+                canvas.box(EXTBLOCK, x0 + dx - 0.2, dy - 0.61, x1 + dx + 0.2, dy + length + 0.61)
+                canvas.box(SALBLOCK, x0 + dx - 0.2, dy, x1 + dx + 0.2, dy + length)
+
+    pair = interleaved(devices, "XM1", "XM2", PAIR_ROWS,
+                       lambda row, device: "top" if (device == "XM1") == (row % 2 == 0) else "bottom")
+    loads = interleaved(devices, "XM3", "XM4", 1, lambda row, device: "top")[0]
+    rows = [
+        TapRow("substrate", "ptap1"),
+        MosRow("switches", devices, "nmos", chained(devices, ["XPIB", "XPOUT"]) + ["gap"]
+               + chained(devices, ["XSB", "XST", "XSS"])),
+        MosRow("mirrors", devices, "nmos", [("dummy",), ("XMS", 6, "s"), ("XMT", 4, "s"), ("XMB", 2, "s"),
+                                            ("XMT", 4, "s"), ("XMS", 6, "s"), ("dummy",)]),
+        TapRow("substrate_pair", "ptap1"),
+        MosRow("pair_0", devices, "nmos", pair[0]),
+        MosRow("pair_1", devices, "nmos", pair[1], shares_bar=True),
+        TapRow("substrate_resistors", "ptap1"),
+        Resistors("resistors", devices, [[("XR3", "S3", "VDD")] * 2 + [("XR4", "S4", "VDD")] * 2,
+                                         [("XRZ", "NC", "N1")] * 2]),
+        TapRow("well", "ntap1", gap_below=1.2),
+        MosRow("loads", devices, "pmos", loads),
+        MosRow("output", devices, "pmos", chained(devices, ["XS6", "XM6", "XPN1"])),
+        TapRow("well_top", "ntap1"),
+    ]
+    # Power-down gates at the row ends, PD's at the left and PDB's at the right. N0, VSS and OUT take edge spines,
+    # so that each MIM above C_d lies over the spines of both its nets, and NC gets a spine up to its MIM.
+    sides = {"PD": "left", "PDB": "right", "N0": "left", "VSS": "left", "OUT": "right"}
+    exits = {net: "bottom" for net in ports} | {"NC": "top"}
+    block = Block(layout, kit, "differentiator", ports, rows, sides, exits, quiet=("INN",))
+    block.build(wells=[("well", "well_top")])
+    canvas = block.canvas
+
+    def spine_to(net, y):
+        low, high = block.spine_span[net]
+        x = block.spines[net]
+        canvas.box(METAL[4], x - TRACK / 2, min(low, y - 0.3), x + TRACK / 2, max(high, y + 0.3))
+        block.spine_span[net] = (min(low, y - 0.3), max(high, y + 0.3))
+        return x
+
+    def top_plate(x, y, landing_x, landing_y):
+        """TopVia1 on a Metal5 landing outside the plates, TopMetal1 from it onto a top plate at y"""
+        canvas.via(4, x, landing_y)
+        canvas.box(METAL[5], min(x, landing_x) - 0.5, landing_y - 0.5, max(x, landing_x) + 0.5, landing_y + 0.5)
+        canvas.square(VIA[5], 0.42, landing_x, landing_y)
+        canvas.box(METAL[6], landing_x - 0.9, min(landing_y, y) - 0.9, landing_x + 0.9, max(landing_y, y) + 0.9)
+
+    # C_d's halves over the rows, their bottom plates joined around INN's landing in the slot between them
+    half = devices["xcd_lower"]
+    lower = 1.2
+    upper = lower + half["l"] + CD_SLOT
+    cd = kit.cell("cmim", w=half["w"], l=half["l"])
+    left = -half["w"] / 2
+    for y in (lower, upper):
+        canvas.place(cd, left, y)
+    slot = lower + half["l"] + CD_SLOT / 2
+    x = spine_to("INN", slot)
+    canvas.box(METAL[5], left - 0.6, slot - 0.8, x - 0.8, slot + 0.8)
+    canvas.box(METAL[5], x + 0.8, slot - 0.8, left + half["w"] + 0.6, slot + 0.8)
+    top_plate(x, slot, x, slot)
+    canvas.box(METAL[6], x - 0.9, slot - 2.5, x + 0.9, slot + 2.5)
+    canvas.label(5, "CSAOUT", left - 0.3, lower + half["l"] / 2)
+
+    # C_f and the OTA's MIMs in a row above C_d, each over its bottom plate's spine and its top plate's
+    # landing, from left to right
+    strip = upper + half["l"] + PLATE_GAP
+    right = left - STRIP_GAP
+    for name in sorted(("XCR", "XCC", "xcf"), key=lambda name: block.spines[devices[name]["nets"][1]]):
+        spec = devices[name]
+        top_net, bottom_net = spec["nets"]
+        reach = [block.spines[bottom_net]] + ([block.spines[top_net]] if top_net != "INN" else [])
+        x = max(right + STRIP_GAP, max(reach) + 1.2 - spec["w"])
+        if min(reach) < x + 1.2:
+            raise RuntimeError(f"differentiator: no room for {name} over the spines of {spec['nets']}")
+        cap = kit.cell("cmim", w=spec["w"], l=spec["l"])
+        canvas.place(cap, x, strip)
+        canvas.via(4, spine_to(bottom_net, strip + spec["l"] / 2), strip + spec["l"] / 2)
+        if top_net == "INN":
+            canvas.box(METAL[6], x + 1.2, upper + half["l"] - 1.5, x + spec["w"] - 1.2, strip + 1.5)
+        else:
+            landing_y = strip - 1.8
+            top_plate(spine_to(top_net, landing_y), strip + 0.6, block.spines[top_net], landing_y)
+        right = x + spec["w"]
+
+    # VDD and VSS straps along the bottom edge, under the ports' spines
+    bottom = -2 * (STRAP_WIDTH + 0.6)
+    for index, net in enumerate(("VSS", "VDD")):
+        y = -0.6 - STRAP_WIDTH / 2 - index * (STRAP_WIDTH + 0.6)
+        canvas.box(METAL[5], left - 0.6, y - STRAP_WIDTH / 2, left + half["w"] + 0.6, y + STRAP_WIDTH / 2)
+        canvas.label(5, net, left, y)
+        x = spine_to(net, y)
+        for dy in (-0.5, 0.0, 0.5):
+            canvas.via(4, x, y + dy)
+    for net in ports:
+        if net in block.spines:
+            spine_to(net, bottom + 0.3)
+    box = block.cell.dbbox()
+    canvas.box(BOUNDARY, box.left, bottom, box.right, box.top)
+    return block
+
+
 def picture(gds, png, width=900):
     """A small picture of the core in the kit's layer colours"""
     view = pya.LayoutView()
@@ -1374,7 +1535,8 @@ def main():
     reset = reset_switch(layout, kit)
     servo = draw_servo(layout, kit)
     core = csa_core(layout, kit, ota, reset, servo)
-    for cell in (ota.cell, reset.cell, servo.cell, core):
+    leaf = differentiator(layout, kit)
+    for cell in (ota.cell, reset.cell, servo.cell, core, leaf.cell):
         box = cell.dbbox()
         print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um")
         write(layout, cell, os.path.join(OUT, cell.name + ".gds"))

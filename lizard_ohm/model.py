@@ -37,7 +37,7 @@ CORE = "xchannel.xsplit.xcore"
 DEVICES = {"csa_pair_a": f"{CORE}.xota.xm1a", "csa_pair_b": f"{CORE}.xota.xm1b",
            "servo_proportional": f"{CORE}.xservo.xprop_in", "servo_integral": f"{CORE}.xservo.xint_in"}
 # channel nodes written by the AC run, in this order
-CHANNEL_NODES = ("out", "xchannel.csaout", "xchannel.xsplit.inn", "in", "vcm")
+CHANNEL_NODES = ("out", "xchannel.csaout", "xchannel.xsplit.xdifferentiator.inn", "in", "vcm")
 
 # noise densities of the model, by parameter and the name of its source
 NOISE_SOURCES = {"e_n1": "csa_white", "e_f1": "csa_flicker", "e_n2": "differentiator_white",
@@ -212,23 +212,28 @@ def find_elements(text, model, first, second):
     return found
 
 
-def channel_body():
-    """The channel's own subcircuits, without their includes, which the netlist under test replaces."""
+def channel_body(netlist):
+    """The channel's own subcircuits without their includes, which the netlist under test replaces,
+    and the differentiator's where that netlist has none"""
     lines = (ROOT / "spice/channel.spice").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+    body = [line for line in lines if not line.lower().startswith(".include")]
+    if not re.search(r"^\s*\.subckt\s+differentiator\s", Path(netlist).read_text(), re.I | re.M):
+        body += (ROOT / "spice/differentiator.spice").read_text().splitlines()
+    return "\n".join(body)
 
 
 PASSIVES = {  # name: (kit device, net, net, text that holds it)
     "c_int": ("cap_cmim", r"^csaout$", r"^in$", "netlist"),
     "c_s": ("cap_cmim", r"(^|[._])hold_plate$", r"^vss$", "netlist"),
-    "c_d": ("cap_cmim", r"^csaout$", r"^inn$", "channel"),
-    "c_f": ("cap_cmim", r"^out$", r"^inn$", "channel"),
-    "r_f": ("rppd", r"^out$", r"^inn$", "channel"),
+    "c_d": ("cap_cmim", r"^csaout$", r"^inn$", "differentiator"),
+    "c_f": ("cap_cmim", r"^out$", r"^inn$", "differentiator"),
+    "r_f": ("rppd", r"^out$", r"^inn$", "differentiator"),
 }
 
 
 def passives_deck(header, netlist):
-    texts = {"netlist": Path(netlist).read_text(), "channel": channel_body()}
+    texts = {"netlist": Path(netlist).read_text(),
+             "differentiator": (ROOT / "spice/differentiator.spice").read_text()}
     lines = ["* Lizard-Ohm model bench: the channel's capacitors and feedback resistor alone",
              f".include {header}"]
     control = [".control", "op"]
@@ -254,7 +259,7 @@ def channel_deck(header, netlist, title, control, boost=False, klu=False, source
         f"* Lizard-Ohm model bench: {title}",
         f".include {header}",
         f".include {netlist}",
-        channel_body(),
+        channel_body(netlist),
         f".param idc={IDC:g}",
         ".option klu" if klu else "* no KLU: it breaks .noise, and with it the operating point at ss_cold fell back to a transient",
         ".option gmin=1e-13",

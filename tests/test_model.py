@@ -196,6 +196,17 @@ def test_find_elements_by_nets():
     assert model.find_elements(NETLIST, "rhigh", r"^net_165$", r"hold_plate$") == ["l=6.55u w=0.5u b=0"]
 
 
+def test_channel_body_brings_the_differentiator_only_where_the_netlist_has_none(tmp_path):
+    schematic = tmp_path / "cells.spice"
+    schematic.write_text(NETLIST)
+    body = model.channel_body(schematic)
+    assert ".subckt differentiator " in body and ".include" not in body
+    assert len(model.find_elements(body, "cap_cmim", r"^csaout$", r"^inn$")) == 2
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(NETLIST + ".subckt differentiator VDD VSS CSAOUT OUT DRIVE VCM IBN PD PDB\n.ends\n")
+    assert ".subckt differentiator " not in model.channel_body(extracted)
+
+
 def test_read_values(tmp_path):
     (tmp_path / "values.txt").write_text("r_f = 2.0011697473e+05\nc_int = 1.9986855000e-13\n")
     assert model.read_values(tmp_path / "values.txt", ["r_f", "c_int"]) == {"r_f": 2.0011697473e5,
