@@ -8,7 +8,7 @@ LEAKAGES := -1n,-0.3n,0,0.3n,1n
 PD_PHASES := 0.02,0.25,0.5,0.75,0.98
 CORE_SCHEMATICS := spice/csa_core.spice spice/csa_ota.spice spice/servo.spice spice/reset_switch.spice
 
-.PHONY: all rtl layout extract flow model test seq tt signoff crossings wake-sweep supply-step record clean
+.PHONY: all rtl layout extract flow model test seq tt signoff crossings wake-sweep supply-step pd-cells record clean
 
 all: rtl extract flow model
 
@@ -38,7 +38,7 @@ build/model/lizard_ohm.osdi: model/lizard_ohm.va
 flow: build/flow/wake_seq_cells.spice
 
 build/flow/wake_seq_cells.spice: flow/run flow/config.mk flow/constraint.sdc flow/clock_gate.sv flow/make_tracks.tcl \
-		flow/fastroute.tcl flow/fill.tcl flow/clock_input.tcl rtl/wake_seq.sv lizard_ohm/gatelevel.py
+		flow/fastroute.tcl flow/fill.tcl flow/pdn.tcl flow/clock_tree.tcl rtl/wake_seq.sv lizard_ohm/gatelevel.py
 	flow/run
 
 test:
@@ -75,6 +75,11 @@ wake-sweep: all
 supply-step: all
 	mkdir -p build
 	signoff sim $(CONFIG) supply_step --corner tt 2>&1 | tee build/supply_step.log
+
+# outside CI: each cell of the routed sequencer's supply current in power-down, at every corner
+pd-cells: flow
+	mkdir -p build
+	python3 -m lizard_ohm.cells -j 2 2>&1 | tee build/pd_cells.log
 
 # outside CI: 20 ms of translocation steps on the model, with the parameters of the model bench at typical
 record: model extract

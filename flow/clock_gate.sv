@@ -1,14 +1,17 @@
-// Clock gate for synthesis: the kit's integrated clock gate in place of the simulation latch
+// Clock gate for synthesis: one kit OR gate, the only cell on CLK
+// With HOLD high its PMOS stack is open, so CLK's slow edges draw no crowbar current in power-down.
 module clock_gate (
     input  logic clk,
-    input  logic enable,
+    input  logic hold,
+    input  logic stop,
     output logic gated_clk
 );
 
-    sg13g2_lgcp_1 icg (
-        .CLK(clk),
-        .GATE(enable),
-        .GCLK(gated_clk)
+    sg13g2_or3_1 or_gate (
+        .A(clk),
+        .B(hold),
+        .C(stop),
+        .X(gated_clk)
     );
 
 endmodule

@@ -18,26 +18,26 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
-# The stock grid's TopMetal stripes need a core of about 80 um a side, far more than the cells.
-export DIE_AREA = 0 0 120 120
-export CORE_AREA = 17.5 17.5 102.5 102.5
-export PLACE_DENSITY = 0.3
+# A strip beside the drawn core: 36 um by 60 um, with its own supply straps (pdn.tcl) and every signal
+# pin on the edge that faces the core.
+export DIE_AREA = 0 0 36 60
+export CORE_AREA = 2.88 3.78 33.12 56.7
+export PLACE_DENSITY = 0.35
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+export PWR_NETS_VOLTAGES = DVDD 1.2
+export GND_NETS_VOLTAGES = DVSS 0.0
+export PLACE_PINS_ARGS = -exclude top:* -exclude bottom:* -exclude right:*
 
-# In power-down every cell on CLK toggles and draws about as much as a flip-flop, and every other
-# cell leaks. So CLK reaches the synchroniser and the clock gate through one buffer and no tree, the
-# outputs and PD get no port buffers, and only the gated clock gets a tree, of the smallest buffer,
-# with no delay buffers or dummy loads.
+# In power-down every cell on CLK toggles and draws crowbar current at CLK's slow edges, and every cell
+# leaks. So CLK reaches one OR gate (clock_gate.sv) and nothing else, no port gets a buffer, the gated
+# clocks get no tree (clock_tree.tcl), and only the smallest size of each cell is used.
 export DONT_BUFFER_PORTS = 1
-export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/clock_input.tcl
-
-# Liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export DONT_USE_CELLS += sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16
 export CTS_BUF_LIST = sg13g2_buf_1
-export CTS_ARGS = -clk_nets gate.gated_clk -sink_clustering_enable -repair_clock_nets \
-    -no_insertion_delay -dont_use_dummy_load -buf_list $(CTS_BUF_LIST) -root_buf $(CTS_BUF_LIST) \
-    -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE)
+export CTS_ARGS = -clk_nets {gate.gated_clk stage_clk} -dont_use_dummy_load -buf_list $(CTS_BUF_LIST) -root_buf $(CTS_BUF_LIST)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/clock_tree.tcl
 
 # routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -1,18 +1,14 @@
 `timescale 1ns / 1ps
 
-// Latch-based clock gate for simulation; the flow maps it to the kit's sg13g2_lgcp_1.
+// Clock held high by either input; the flow maps it to the kit's sg13g2_or3_1.
+// Both inputs change only while the clock is high or asynchronously, so the gated clock has no short pulse.
 module clock_gate (
     input  logic clk,
-    input  logic enable,
+    input  logic hold,
+    input  logic stop,
     output logic gated_clk
 );
 
-    logic enable_latched;
-
-    always_latch begin
-        if (!clk) enable_latched = enable;
-    end
-
-    assign gated_clk = clk && enable_latched;
+    assign gated_clk = clk || hold || stop;
 
 endmodule

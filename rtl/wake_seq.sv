@@ -1,19 +1,12 @@
 // Wake-up sequencer of the Lizard-Ohm channel.
-// While PD is high it holds RST and BOOST high and READY low, and an integrated clock gate stops
-// the clock to everything but the two-flop synchroniser, which is all that toggles in power-down.
-// Once the synchroniser has seen PD low on two edges, a counter releases RST after RST_CYCLES and
-// BOOST after BOOST_CYCLES, and raises READY after READY_CYCLES, one cycle after BOOST's fall. The
-// clock is then gated off.
-// At 1 MHz BOOST falls 47 to 48 us and READY rises 48 to 49 us after PD's release, by its phase
-// against CLK. The 1 us between them outlasts the transient that BOOST's fall leaves at OUT, so OUT
-// is valid from READY's rise at that clock.
+// PD resets every flip-flop and holds the gated clock high, so that nothing toggles in power-down. After
+// PD's release an eight-state Johnson ring steps on every clock edge, its first two flip-flops being the
+// two-flop synchroniser of the release, and a stage count steps once a turn of the ring. RST, BOOST and
+// READY are decoded from the two, at edges where only one input of their decode changes, so they do not
+// glitch, and READY stops the clock.
 `timescale 1ns / 1ps
 
-module wake_seq #(
-    parameter int RST_CYCLES = 3,
-    parameter int BOOST_CYCLES = 46,
-    parameter int READY_CYCLES = BOOST_CYCLES + 1
-) (
+module wake_seq (
     input  logic clk,
     input  logic pd,
     output logic rst,
@@ -21,46 +14,46 @@ module wake_seq #(
     output logic ready
 );
 
-    localparam int WIDTH = $clog2(READY_CYCLES + 1);
-
-    // synchroniser: set at once by PD, cleared two edges after its release
-    logic [1:0] sync;
-
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) sync <= 2'b11;
-        else sync <= {sync[0], 1'b0};
-    end
-
-    logic hold;
-    assign hold = sync[1];
-
-    // clock gate
-    logic enable, gated_clk;
-    assign enable = !hold && !ready;
+    // clock, held high while PD or READY is high
+    logic gated_clk;
 
     clock_gate gate (
         .clk(clk),
-        .enable(enable),
+        .hold(pd),
+        .stop(ready),
         .gated_clk(gated_clk)
     );
 
-    // count and outputs
-    logic [WIDTH-1:0] count;
-    logic [WIDTH-1:0] next_count;
-    assign next_count = count + 1'b1;
+    // ring: 0000 0001 0011 0111 1111 1110 1100 1000, one step an edge
+    // Only ring[0] can catch PD's release at the first edge, and ring[1] takes it a cycle later.
+    logic [3:0] ring;
 
-    always_ff @(posedge gated_clk or posedge hold) begin
-        if (hold) begin
-            count <= '0;
-            rst <= 1'b1;
-            boost <= 1'b1;
-            ready <= 1'b0;
-        end else begin
-            count <= next_count;
-            rst <= next_count < RST_CYCLES;
-            boost <= next_count < BOOST_CYCLES;
-            ready <= next_count >= READY_CYCLES;
-        end
+    always_ff @(posedge gated_clk or posedge pd) begin
+        if (pd) ring <= '0;
+        else ring <= {ring[2:0], !ring[3]};
     end
+
+    // stage: 000 001 011 111 110 100 101, one step as the ring leaves 1111
+    // The stage clock is gated like the main one, since the ring changes only while gated_clk is high.
+    logic turn, stage_clk;
+    logic [2:0] stage;
+
+    assign turn = ring[3] && ring[0];
+    assign stage_clk = gated_clk || !turn;
+
+    always_ff @(posedge stage_clk or posedge pd) begin
+        if (pd) stage <= '0;
+        else stage <= {stage[2] || stage[1], stage[0], !(stage[2] && stage[1])};
+    end
+
+    // outputs, edges counted from PD's release
+    // RST falls at edge 5 as the stage leaves 000, BOOST at 48 as the ring leaves 1000 in the last stage,
+    // READY rises at 49 as the ring reaches 0001. PD forces all three ahead of the reset of the flip-flops.
+    logic last_stage;
+    assign last_stage = stage[2] && !stage[1] && stage[0];
+
+    assign rst = pd || !(stage[2] || stage[0]);
+    assign boost = pd || !(last_stage && !ring[3]);
+    assign ready = !pd && last_stage && ring[0] && !ring[1];
 
 endmodule

@@ -2,8 +2,36 @@
 // We sample the outputs and the gated clock 1 ps after every clock edge and compare them with the levels that the
 // count of edges since PD's fall calls for, so every count is checked on both sides of its edge.
 // At 1 MHz the channel is read 50 us after the release, through a reduced model of the servo and the times of BOOST's
-// fall and READY's rise, for the sequencer and for copies of it with wrong counts, which the read must refuse.
+// fall and READY's rise, for the sequencer and for reference sequencers with wrong counts, which the read must refuse.
 `timescale 1ns / 1ps
+
+// Behavioural sequencer with counts of its own, for the read's refusals
+module reference_sequencer #(
+    parameter int SYNC_EDGES = 2,
+    parameter int RST_CYCLES = 3,
+    parameter int BOOST_CYCLES = 46,
+    parameter int READY_CYCLES = BOOST_CYCLES + 1
+) (
+    input  logic clk,
+    input  logic pd,
+    output logic rst,
+    output logic boost,
+    output logic ready
+);
+
+    int edges;
+
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) edges <= 0;
+        else if (edges < SYNC_EDGES + READY_CYCLES) edges <= edges + 1;
+    end
+
+    assign rst = pd || edges < SYNC_EDGES + RST_CYCLES;
+    assign boost = pd || edges < SYNC_EDGES + BOOST_CYCLES;
+    assign ready = !pd && edges >= SYNC_EDGES + READY_CYCLES;
+
+endmodule
+
 
 // Servo error after a wake-up, input-referred
 module channel_model (
@@ -57,7 +85,7 @@ module wake_seq_tb;
     localparam realtime WATCHDOG_NS = 2.0e6;
 
     logic clk = 1'b0;
-    logic pd = 1'b1;
+    logic pd;
     logic rst, boost, ready;
     realtime period = 10.0;
     bit clock_running = 1'b1;
@@ -73,18 +101,21 @@ module wake_seq_tb;
         .ready(ready)
     );
 
-    // copies with wrong counts, for the channel read alone
+    // reference sequencers with wrong counts, for the channel read alone
     logic [2:0] long_boost, short_boost, long_reset, early_ready, late_ready;
-    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES + 1), .READY_CYCLES(READY_CYCLES + 1))
+    reference_sequencer #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES + 1), .READY_CYCLES(READY_CYCLES + 1))
         long_boost_sequencer (
         .clk(clk), .pd(pd), .rst(long_boost[0]), .boost(long_boost[1]), .ready(long_boost[2]));
-    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(12), .READY_CYCLES(13)) short_boost_sequencer (
+    reference_sequencer #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(12), .READY_CYCLES(13)) short_boost_sequencer (
         .clk(clk), .pd(pd), .rst(short_boost[0]), .boost(short_boost[1]), .ready(short_boost[2]));
-    wake_seq #(.RST_CYCLES(30), .BOOST_CYCLES(BOOST_CYCLES), .READY_CYCLES(READY_CYCLES)) long_reset_sequencer (
+    reference_sequencer #(.RST_CYCLES(30), .BOOST_CYCLES(BOOST_CYCLES), .READY_CYCLES(READY_CYCLES))
+        long_reset_sequencer (
         .clk(clk), .pd(pd), .rst(long_reset[0]), .boost(long_reset[1]), .ready(long_reset[2]));
-    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES), .READY_CYCLES(BOOST_CYCLES)) early_ready_sequencer (
+    reference_sequencer #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES), .READY_CYCLES(BOOST_CYCLES))
+        early_ready_sequencer (
         .clk(clk), .pd(pd), .rst(early_ready[0]), .boost(early_ready[1]), .ready(early_ready[2]));
-    wake_seq #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES), .READY_CYCLES(BOOST_CYCLES + 3)) late_ready_sequencer (
+    reference_sequencer #(.RST_CYCLES(RST_CYCLES), .BOOST_CYCLES(BOOST_CYCLES), .READY_CYCLES(BOOST_CYCLES + 3))
+        late_ready_sequencer (
         .clk(clk), .pd(pd), .rst(late_ready[0]), .boost(late_ready[1]), .ready(late_ready[2]));
 
     channel_model channel (.rst(rst), .boost(boost), .ready(ready));
@@ -137,9 +168,29 @@ module wake_seq_tb;
         end
     end
 
+    // The gated clock follows CLK, and PD's edges while CLK is low, so it may change twice between samples.
+    localparam int KEPT = 4;
+    realtime gate_changes[KEPT], pd_changes[KEPT];
+    int gate_count = 0, pd_count = 0;
+
+    always @(sequencer.gated_clk) begin
+        if (gate_count < KEPT) gate_changes[gate_count] = $realtime;
+        gate_count++;
+    end
+
+    always @(pd) begin
+        if (pd_count < KEPT) pd_changes[pd_count] = $realtime;
+        pd_count++;
+    end
+
+    function automatic bit at_pd_edge(input realtime moment);
+        for (int i = 0; i < pd_count && i < KEPT; i++)
+            if (pd_changes[i] == moment) return 1'b1;
+        return 1'b0;
+    endfunction
+
     // what one wake-up did, counted in edges since PD's fall
     int first_pulse, pulses, rst_fall, boost_fall, ready_rise;
-    bit pulse_expected = 1'b0;
 
     always @(negedge pd) begin
         first_pulse = -1;
@@ -151,27 +202,32 @@ module wake_seq_tb;
 
     task automatic sample(input bit at_rise);
         logic [3:0] expected;
-        if (at_rise) pulse_expected = !pd && edges > SYNC_EDGES && edges <= SYNC_EDGES + READY_CYCLES;
         expected[0] = pd || edges < SYNC_EDGES + RST_CYCLES;
         expected[1] = pd || edges < SYNC_EDGES + BOOST_CYCLES;
         expected[2] = !pd && edges >= SYNC_EDGES + READY_CYCLES;
-        expected[3] = clk && pulse_expected;
+        expected[3] = clk || pd || expected[2];
 
-        for (int i = 0; i < 4; i++) begin
+        for (int i = 0; i < 4; i++)
             if (watched[i] !== expected[i])
                 fail($sformatf("%s is %b, %0d clock edges after PD's fall with PD %b, and should be %b",
                                name_of(i), watched[i], edges, pd, expected[i]));
+        for (int i = 0; i < 3; i++) begin
             if (toggles[i] > 1)
                 fail($sformatf("%s changed %0d times between two samples", name_of(i), toggles[i]));
-            else if (toggles[i] == 1 && i == 3 && changed[i] != clk_change)
-                fail($sformatf("the gated clock changed at %0.3f ns, between clock edges", changed[i]));
-            else if (toggles[i] == 1 && i < 3 && changed[i] != pd_rise && !(at_rise && changed[i] == clk_change))
+            else if (toggles[i] == 1 && changed[i] != pd_rise && !(at_rise && changed[i] == clk_change))
                 fail($sformatf("%s changed at %0.3f ns, neither on a rising clock edge nor at PD's rise",
                                name_of(i), changed[i]));
         end
+        if (gate_count > KEPT || gate_count > pd_count + 1)
+            fail($sformatf("the gated clock changed %0d times between two samples, with %0d edges of PD",
+                           gate_count, pd_count));
+        for (int i = 0; i < gate_count && i < KEPT; i++)
+            if (gate_changes[i] != clk_change && !at_pd_edge(gate_changes[i]))
+                fail($sformatf("the gated clock changed at %0.3f ns, neither on a clock edge nor on PD's",
+                               gate_changes[i]));
 
         if (at_rise && !pd) begin
-            if (toggles[3] == 1 && watched[3] === 1'b1) begin
+            if (toggles[3] > 0 && changed[3] == clk_change && watched[3] === 1'b1) begin
                 pulses++;
                 if (first_pulse < 0) first_pulse = edges;
             end
@@ -180,6 +236,8 @@ module wake_seq_tb;
             if (toggles[2] == 1 && ready === 1'b1) ready_rise = edges;
         end
         toggles = '{0, 0, 0, 0};
+        gate_count = 0;
+        pd_count = 0;
     endtask
 
     always @(clk) if (armed) begin
@@ -196,28 +254,22 @@ module wake_seq_tb;
             fail($sformatf("RST, BOOST and READY are %b just after PD's rise", {rst, boost, ready}));
     end
 
-    // counts of the last whole wake-up; the synchroniser's release is the edge before the first gated pulse
+    // counts of the last whole wake-up
+    // The synchroniser is inside the sequencer's counter, so the gated clock runs from the first edge after PD's fall.
     task automatic check_counts();
-        int release_edge = first_pulse - 1;
-        if (first_pulse < 0) begin
-            fail("no gated clock pulse since PD's fall");
-            return;
-        end
-        if (release_edge != SYNC_EDGES)
-            fail($sformatf("the synchroniser released the counter %0d edges after PD's fall, not %0d",
-                           release_edge, SYNC_EDGES));
-        if (rst_fall - release_edge != RST_CYCLES)
-            fail($sformatf("RST was high for %0d cycles after the release, not %0d", rst_fall - release_edge, RST_CYCLES));
-        if (boost_fall - release_edge != BOOST_CYCLES)
-            fail($sformatf("BOOST was high for %0d cycles after the release, not %0d",
-                           boost_fall - release_edge, BOOST_CYCLES));
-        if (ready_rise - release_edge != READY_CYCLES)
-            fail($sformatf("READY rose %0d cycles after the release, not %0d", ready_rise - release_edge, READY_CYCLES));
+        if (first_pulse != 1)
+            fail($sformatf("the first gated clock pulse came %0d edges after PD's fall, not on the first", first_pulse));
+        if (rst_fall != SYNC_EDGES + RST_CYCLES)
+            fail($sformatf("RST fell %0d edges after PD's fall, not %0d", rst_fall, SYNC_EDGES + RST_CYCLES));
+        if (boost_fall != SYNC_EDGES + BOOST_CYCLES)
+            fail($sformatf("BOOST fell %0d edges after PD's fall, not %0d", boost_fall, SYNC_EDGES + BOOST_CYCLES));
+        if (ready_rise != SYNC_EDGES + READY_CYCLES)
+            fail($sformatf("READY rose %0d edges after PD's fall, not %0d", ready_rise, SYNC_EDGES + READY_CYCLES));
         if (ready_rise != boost_fall + 1)
             fail($sformatf("BOOST fell on edge %0d and READY rose on edge %0d, not on the next one",
                            boost_fall, ready_rise));
-        if (pulses != READY_CYCLES)
-            fail($sformatf("%0d gated clock pulses in the wake-up, not %0d", pulses, READY_CYCLES));
+        if (pulses != SYNC_EDGES + READY_CYCLES)
+            fail($sformatf("%0d gated clock pulses in the wake-up, not %0d", pulses, SYNC_EDGES + READY_CYCLES));
     endtask
 
     // rules of the read
@@ -384,7 +436,10 @@ module wake_seq_tb;
         cycles(3);
     endtask
 
+    // PD rises from unknown at time zero, as the pin does with the supply: with PD high the gated clock has no
+    // edges, so the flip-flops are reset by PD's edge alone.
     initial begin
+        pd = 1'b1;
         cycles(3);
         armed = 1'b1;
         toggles = '{0, 0, 0, 0};
