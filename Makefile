@@ -8,10 +8,13 @@ LEAKAGES := -1n,-0.3n,0,0.3n,1n
 PD_PHASES := 0.02,0.25,0.5,0.75,0.98
 CORE_SCHEMATICS := spice/csa_core.spice spice/csa_ota.spice spice/servo.spice spice/reset_switch.spice
 DIFFERENTIATOR_SCHEMATICS := spice/differentiator.spice spice/diff_ota.spice
+MACRO_SCHEMATICS := spice/lizard_ohm_macro.spice $(CORE_SCHEMATICS) $(DIFFERENTIATOR_SCHEMATICS) spice/bias.spice \
+    build/flow/wake_seq_gates.spice
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/wake_seq/base
 
-.PHONY: all rtl layout extract flow model test seq tt signoff crossings wake-sweep supply-step pd-cells record clean
+.PHONY: all rtl layout extract flow macro model test seq tt signoff crossings wake-sweep supply-step pd-cells record clean
 
-all: rtl extract flow model
+all: rtl extract flow macro model
 
 rtl: build/rtl/wake_seq.vvp
 
@@ -30,6 +33,22 @@ extract: build/extracted/csa_core_merged.spice
 build/extracted/csa_core_merged.spice: build/layout/csa_core.gds lizard_ohm/extraction.py $(CORE_SCHEMATICS)
 	signoff extract layout/extract.toml csa_core
 	python3 -m lizard_ohm.extraction build/extracted/csa_core.spice $@ csa_core $(CORE_SCHEMATICS)
+
+# the whole channel as one hard macro, its abstract and its extraction with the fingers merged, the fill
+# cells' floating poly folded away and the sequencer simulated from its cells
+macro: build/extracted/lizard_ohm_macro_merged.spice
+
+build/layout/lizard_ohm_macro.gds build/layout/lizard_ohm_macro.lef &: layout/macro.py layout/csa_core.py \
+		$(CORE_SCHEMATICS) $(DIFFERENTIATOR_SCHEMATICS) spice/bias.spice build/flow/wake_seq_cells.spice
+	$(PYTHON_EXE) layout/macro.py --png
+
+build/flow/wake_seq_gates.spice: build/flow/wake_seq_cells.spice lizard_ohm/gatelevel.py
+	python3 -m lizard_ohm.gatelevel $(FLOW_RESULTS)/6_final.v $@ --name wake_seq_gates
+
+build/extracted/lizard_ohm_macro_merged.spice: build/layout/lizard_ohm_macro.gds lizard_ohm/extraction.py $(MACRO_SCHEMATICS)
+	signoff extract layout/macro_extract.toml lizard_ohm_macro
+	python3 -m lizard_ohm.extraction build/extracted/lizard_ohm_macro.spice $@ lizard_ohm_macro $(MACRO_SCHEMATICS) \
+	    --fold-floating --gates xsequencer build/flow/wake_seq_cells.spice
 
 model: build/model/lizard_ohm.osdi
 

@@ -1,4 +1,4 @@
-"""Lizard-Ohm drawn blocks from the kit's PCells: the core (csa_ota, reset_switch, servo) and the differentiator"""
+"""Lizard-Ohm drawn blocks from the kit's PCells: the core (csa_ota, reset_switch, servo), the bias and the differentiator"""
 
 import argparse
 import math

@@ -7,15 +7,30 @@ junction areas and perimeters add. Each merged transistor that matches exactly o
 flattened schematic by its nets takes that transistor's path as its name (xservo.xsink_out_0), so a
 bench's device probes read the same device in both views. Capacitors, resistors and every other line
 pass unchanged.
+
+With --fold-floating, each floating conductor (a fill cell's poly, which signoff ties to ground through
+1e15 ohm) is removed and its capacitors are folded into the capacitances between its neighbours, which is
+exact for a node that only capacitors reach and leaves ngspice fewer nodes.
+
+With --gates INSTANCE NETLIST, one instance of the schematic is simulated from its gate netlist: its
+extracted transistors and the capacitors on its inner nets are replaced by the instance itself, its
+netlist (the routed sequencer's, with the flow's wire capacitances) and the kit cells that this uses.
+The macro's step bench needs it: with the sequencer's extracted transistors, every integration method
+that was tried stalled ngspice at a clock edge at some corner.
 """
 
+import argparse
+import os
 import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
 ADDED = ("w", "ad", "as", "pd", "ps")
+SMALLEST = 1e-18  # Magic writes no smaller capacitor
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class ExtractionError(ValueError):
@@ -134,11 +149,93 @@ def merge(lines, names=None):
     return others[:ends] + devices + others[ends:], len(merged)
 
 
+def fold_floating(lines):
+    """The netlist without its floating conductors: each node that only capacitors and its Rfloat tie
+    reach is eliminated, and its capacitors C_i to neighbours i become C_i * C_j / sum(C) between
+    every pair of them."""
+    floating = {line.split()[1] for line in lines if line.startswith("Rfloat")}
+    pairs, kept = defaultdict(float), []
+    for line in lines:
+        words = line.split()
+        if line.startswith("Rfloat"):
+            continue
+        if words and words[0].upper().startswith("C") and (words[1] in floating or words[2] in floating):
+            pairs[frozenset(words[1:3])] += value(words[3])
+            continue
+        if any(word in floating for word in words[1:]):
+            raise ExtractionError(f"a floating node reaches more than capacitors: {line.strip()[:80]}")
+        kept.append(line)
+    for node in sorted(floating):
+        neighbours = {next(iter(pair - {node})): farads for pair, farads in pairs.items() if node in pair and len(pair) == 2}
+        for other in neighbours:
+            del pairs[frozenset((node, other))]
+        total = sum(neighbours.values())
+        names = sorted(neighbours)
+        for index, first in enumerate(names):
+            for second in names[index + 1:]:
+                pairs[frozenset((first, second))] += neighbours[first] * neighbours[second] / total
+    folded = [f"Cf{index} {' '.join(sorted(pair))} {farads:.6g}\n" for index, (pair, farads) in
+              enumerate(sorted(pairs.items(), key=lambda item: sorted(item[0]))) if len(pair) == 2 and farads >= SMALLEST]
+    ends = max(index for index, line in enumerate(kept) if line.strip().lower().startswith(".ends"))
+    return kept[:ends] + folded + kept[ends:], len(floating)
+
+
+def subcircuit_texts(text):
+    """{name: text} of every .subckt in a netlist"""
+    return {match.group(1): match.group(0) + "\n" for match in
+            re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.M | re.S | re.I)}
+
+
+def with_gates(lines, subcircuits, top, instance, netlist, kit):
+    """The extraction with one instance of top simulated from its gate netlist"""
+    for path in (netlist, kit):
+        if not Path(path).is_file():
+            raise ExtractionError(f"{path}: no such file")
+    instances = subcircuits[top][1]
+    nets = next((nets for name, nets, *_ in instances if name == instance), None)
+    if nets is None:
+        raise ExtractionError(f"no instance {instance} in {top}")
+    others = {net.lower() for name, found, *_ in instances if name != instance for net in found}
+    own, prefix = {net.lower() for net in nets} - others, instance.lower() + "_"
+    gates = subcircuit_texts(Path(netlist).read_text())
+    if len(gates) != 1:
+        raise ExtractionError(f"{netlist}: one .subckt expected")
+    (name, text), = gates.items()
+    library = subcircuit_texts(Path(kit).read_text())
+    cells = sorted({line.split()[-1] for line in text.splitlines() if line[:1] in "Xx"})
+    missing = [cell for cell in cells if cell not in library]
+    if missing:
+        raise ExtractionError(f"{netlist}: no kit cell {' '.join(missing)}")
+
+    kept, nodes = [], set()
+    for line in lines:
+        words = line.split()
+        device = parse_device(line)
+        if device and any(node.lower().startswith(prefix) or node.lower() in own for node in device[1]):
+            continue
+        if words and words[0][0] in "Cc" and any(node.lower().startswith(prefix) for node in words[1:3]):
+            continue
+        nodes.update(words[1:])
+        kept.append(line)
+    named = {node.lower(): node for node in nodes}
+    if any(net.lower() not in named for net in nets):
+        raise ExtractionError(f"the extraction has no net {' '.join(net for net in nets if net.lower() not in named)}")
+    ends = next(index for index, line in enumerate(kept) if line.strip().lower().startswith(".ends"))
+    call = f"{instance} {' '.join(named[net.lower()] for net in nets)} {name}\n"
+    return kept[:ends] + [call] + kept[ends:ends + 1] + [text] + [library[cell] for cell in cells] + kept[ends + 1:]
+
+
 def main(argv):
-    if len(argv) < 5:
-        print("usage: python3 -m lizard_ohm.extraction EXTRACTED MERGED TOP SCHEMATIC...", file=sys.stderr)
-        return 2
-    source, target, top, schematics = Path(argv[1]), Path(argv[2]), argv[3], argv[4:]
+    parser = argparse.ArgumentParser(prog="python3 -m lizard_ohm.extraction", description=__doc__.splitlines()[0])
+    parser.add_argument("extracted", type=Path)
+    parser.add_argument("merged", type=Path)
+    parser.add_argument("top")
+    parser.add_argument("schematics", nargs="+")
+    parser.add_argument("--fold-floating", action="store_true", help="fold floating conductors into their neighbours")
+    parser.add_argument("--gates", nargs=2, metavar=("INSTANCE", "NETLIST"),
+                        help="simulate an instance of the schematic from its gate netlist")
+    arguments = parser.parse_args(argv[1:])
+    source, target, top, schematics = arguments.extracted, arguments.merged, arguments.top, arguments.schematics
     try:
         for path in [source, *map(Path, schematics)]:
             if not path.is_file():
@@ -149,13 +246,23 @@ def main(argv):
         subcircuits = read_subcircuits(schematics)
         if top not in subcircuits:
             raise ExtractionError(f"no .subckt {top} in the schematics")
+        folded = 0
+        if arguments.fold_floating:
+            lines, folded = fold_floating(lines)
         merged, count = merge(lines, schematic_names(subcircuits, top))
+        named = sum(1 for line in merged if line.startswith("X") and not line.startswith("Xm") and parse_device(line) and parse_device(line)[2] in MOSFETS)
+        if arguments.gates:
+            root = os.environ.get("PDK_ROOT")
+            if not root:
+                raise ExtractionError("PDK_ROOT is not set")
+            merged = with_gates(merged, subcircuits, top, *arguments.gates, Path(root) / KIT_CELLS)
     except ExtractionError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    named = sum(1 for line in merged if line.startswith("X") and not line.startswith("Xm") and parse_device(line) and parse_device(line)[2] in MOSFETS)
     target.write_text(f"* {source.name} with its parallel fingers merged, generated by python3 -m lizard_ohm.extraction\n" + "".join(merged))
-    print(f"{target}: {count} transistors, {named} named as in the schematic")
+    print(f"{target}: {count} transistors, {named} named as in the schematic"
+          + (f", {folded} floating conductors folded" if folded else "")
+          + (f", {arguments.gates[0]} from {arguments.gates[1]}" if arguments.gates else ""))
     return 0
 
 

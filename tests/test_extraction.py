@@ -84,3 +84,45 @@ def test_command_fails_on_a_missing_file(tmp_path):
     done = subprocess.run([sys.executable, "-m", "lizard_ohm.extraction", str(tmp_path / "none.spice"), str(tmp_path / "out.spice"),
                            "pair", str(schematic)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and not (tmp_path / "out.spice").exists()
+
+
+def test_floating_conductor_folds_into_its_neighbours():
+    lines = ["X0 A G VSS VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=0.13u\n",
+             "Cw0 A f1 2e-15\n", "Cw1 f1 B 2e-15\n", "Cw2 f1 VSS 4e-15\n", "Cw3 f2 f1 1e-15\n", "Cw4 A B 1e-15\n",
+             "Rfloat0 f1 0 1e15\n", "Rfloat1 f2 0 1e15\n", ".ends pair\n"]
+    folded, count = extraction.fold_floating(lines)
+    caps = {}
+    for line in folded:
+        if line.startswith("C"):
+            pair = frozenset(line.split()[1:3])
+            caps[pair] = caps.get(pair, 0.0) + extraction.value(line.split()[3])
+    assert count == 2 and not any(line.startswith("Rfloat") for line in folded)
+    # f2 hangs on f1 alone and drops out, and f1's 2, 2 and 4 fF pair up in series over their sum
+    assert caps[frozenset(("A", "B"))] == pytest.approx(1.5e-15)
+    assert caps[frozenset(("A", "VSS"))] == pytest.approx(1e-15) and caps[frozenset(("B", "VSS"))] == pytest.approx(1e-15)
+    assert folded[-1].startswith(".ends")
+
+
+def test_gate_netlist_stands_in_for_an_instance(tmp_path):
+    schematic = tmp_path / "top.spice"
+    schematic.write_text(".subckt top A Y VDD VSS DVDD\nxlogic DVDD VSS A Y gates\nxload Y VDD VSS load\n.ends top\n")
+    gates = tmp_path / "gates.spice"
+    gates.write_text("* gates\n.subckt gates_cells VDD VSS A Y\nx1 Y A VDD VSS sg13g2_inv_1\nc_Y Y VSS 1e-15\n.ends\n")
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n"
+                   ".subckt sg13g2_buf_1 X A VDD VSS\nXN0 X A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n")
+    extracted = [".subckt top A Y VDD VSS DVDD\n",
+                 "X0 Y A VSS VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=0.74u l=0.13u\n",
+                 "X1 Y xlogic_inner DVDD DVDD sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=1u l=0.13u\n",
+                 "X2 Y VDD VSS VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=1u\n",
+                 "Cw0 xlogic_inner Y 1e-15\n", "Cw1 Y VSS 2e-15\n", ".ends top\n"]
+    subcircuits = extraction.read_subcircuits([schematic])
+    lines = extraction.with_gates(extracted, subcircuits, "top", "xlogic", gates, kit)
+    names = [line.split()[0] for line in lines]
+    # A and DVDD are the logic's alone, so every device on them or on its inner nets leaves
+    assert "X0" not in names and "X1" not in names and "X2" in names
+    assert "Cw0" not in names and "Cw1" in names
+    assert "xlogic DVDD VSS A Y gates_cells\n" in lines
+    text = "".join(lines)
+    assert ".subckt sg13g2_inv_1" in text and "sg13g2_buf_1" not in text
+    assert text.index(".ends top") < text.index(".subckt gates_cells")

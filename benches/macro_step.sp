@@ -1,0 +1,30 @@
+* Lizard-Ohm macro step: transimpedance of the whole macro from +-500 pA steps with 20 ns edges on 100 pA DC
+* The macro wakes from power-down through its own sequencer and settles for 100 us before the first step.
+.param idc=100p t_release=2u
+* tight tolerance, as in the channel's step bench, and gear integration for the sequencer's cells, as in
+* the pd bench
+.option reltol=1e-4
+.option klu
+.option method=gear
+.include fixture.spice
+.include power_up.spice
+
+* PD and CLK through 1 kOhm with 2 ns edges, the logic on its own supply
+vpd pd_source 0 pwl(0 0 {t_supply} {vdd} {t_release} {vdd} {t_release + 2n} 0)
+rpd pd_source pd 1k
+vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+rclk clk_source clk 1k
+vlogic dvdd 0 pwl(0 0 {t_supply} {vdd})
+cready ready 0 10f
+
+ipore vcm in dc {idc}
+istep vcm in pwl(0 0 150u 0 150.02u 500p 170u 500p 170.02u 0 190u 0 190.02u -500p 210u -500p 210.02u 0)
+xmacro in out vcm ibias pd clk ready vdd 0 dvdd 0 lizard_ohm_macro
+
+.control
+tran 10n 230u 0 5n
+set wr_singlescale
+wrdata step.txt v(out)
+echo "150.01e-6 500e-12 170.01e-6 -500e-12 190.01e-6 -500e-12 210.01e-6 500e-12" > edges.txt
+.endc
+.end
