@@ -297,3 +297,10 @@ A time point written four times
 In ``make crossings`` at commit 86ba89c the wake bench at ss_bcs_passives and -1 nA gave no figure: ngspice had written the point at 47.002 us, a clock edge, four times with the same values, and the post refuses a time axis that does not rise strictly.
 A row equal to the one before it in every column carries nothing, so the table reader now drops it; a repeated time with other values is still refused.
 
+
+Drawing the bias
+----------------
+
+The first drawing of the bias found no track for PDIN in the switch row: the power-down buffers' NMOS and PMOS gate bars did not overlap, so PDIN's spine fell between them and its bar's extension hit the others. The buffers now sit in aligned columns after the PDB switches.
+With one channel over two rows of self-cascode halves, eight nets had seven tracks; each row of upper halves now has a channel of its own.
+Two rows that shared one gate bar drew their contact rows over each other where the bars differed in length, which broke CntB.a1, CntB.b, CntB.b2 and Cnt.b and shorted nets in LVS; each row keeps its own gate bar.
