@@ -304,3 +304,11 @@ Drawing the bias
 The first drawing of the bias found no track for PDIN in the switch row: the power-down buffers' NMOS and PMOS gate bars did not overlap, so PDIN's spine fell between them and its bar's extension hit the others. The buffers now sit in aligned columns after the PDB switches.
 With one channel over two rows of self-cascode halves, eight nets had seven tracks; each row of upper halves now has a channel of its own.
 Two rows that shared one gate bar drew their contact rows over each other where the bars differed in length, which broke CntB.a1, CntB.b, CntB.b2 and Cnt.b and shorted nets in LVS; each row keeps its own gate bar.
+
+Drawing the differentiator
+--------------------------
+
+C_d could not be one MIM: the kit allows at most 5625 um^2 a plate (MIM.g), so it is two plates of 81.6 um by 40.8 um in parallel, whose extra edge adds 6.5 fF (0.07 %).
+The first LVS read two of the OTA's resistors at the wrong size, because one salicide-block box over resistors of mixed lengths covered the shorter ones' contact heads; each length group now has its own boxes.
+PD's and PDB's gate bars overlapped once stretched to their spines, which left no track for PD; their spines now leave at opposite edges with their devices at the row ends.
+The node between the nulling resistor and the Miller capacitor had only one piece in the block and so no spine; a net listed among a block's exits now always gets one, which leaves the core's drawing unchanged.
