@@ -36,8 +36,8 @@ First reading
    * - DR-4
      - Ten flip-flops clocked at 1 MHz in power-down draw about 300 nA at ff_hot, and the pd bench cannot see logic current under d_cosim.
      - high
-     - A latch-based clock gate stops the clock to all but the two synchroniser flip-flops while PD is high, and also once READY is high.
-     - powerdown_current at every corner, with the routed sequencer on the kit's standard-cell transistors and CLK running in the pd bench; the logic draws up to 325 nA at ff_hot, three times its 100 nA share, and the row holds with 68 nA to spare
+     - An OR gate, the only cell on CLK, holds the clock high while PD is high and once READY is high, so no cell switches in power-down. The sequencer is seven flip-flops and twelve gates, with its synchroniser in the first two flip-flops of its counter (``doc/power_down.rst``).
+     - powerdown_current at every corner, with the routed sequencer on the kit's standard-cell transistors and CLK running in the pd bench; at commit 33b1a51 the logic draws 97 nA at ff_hot, within its 100 nA share, and the channel 213 nA; ``make pd-cells`` gives each cell's share
    * - DR-5
      - Treating the differentiator's loop as a separate pole puts the bandwidth estimate about 21 % low.
      - medium
@@ -215,8 +215,8 @@ The figures in the Fix column come from the sign-off run at commit 86ba89c (``si
    * - DR-26
      - The sequencer's flow die (120 um square for the stock power grid) fits in no free strip beside the core of a 250 um macro, and the stock grid crosses the macro's straps.
      - medium
-     - Open: the channel is not yet drawn as one macro.
-     - nothing yet
+     - The flow places the sequencer in a strip of 36 um by 60 um without the stock grid, its Metal1 rails on Metal4 straps of its own that end as pins DVDD and DVSS on the top and bottom edges, and its signal pins on the left edge. The channel is not yet drawn as one macro.
+     - flow_setup, flow_hold and flow_violations on the strip; the macro's own checks once it is drawn
    * - OWN-1
      - A draw in which one output stack of the attenuator is about 3.7 times weak leaves the boosted loop ringing slowly, and the step at BOOST's fall follows CSAOUT's remaining error. Found in this project's runs, not by the review: over 20 samples at tt before the CSA's cascodes changed (commit ca8df18), one such draw read 40.2 pA.
      - medium
