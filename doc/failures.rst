@@ -170,7 +170,7 @@ Power grid of the sequencer's small die
 ---------------------------------------
 
 With a die sized to the sequencer's 38 cells, the flow's stock power grid stopped with PDN-0185, because its TopMetal stripes need a core of about 80 um a side.
-The die is now fixed at 120 um by 120 um in ``flow/config.mk``, at a low placement density.
+The die was then fixed at 120 um by 120 um, at a low placement density; it is now a strip of 36 um by 60 um with a power grid of its own (below).
 
 Layout
 ------
@@ -312,3 +312,14 @@ C_d could not be one MIM: the kit allows at most 5625 um^2 a plate (MIM.g), so i
 The first LVS read two of the OTA's resistors at the wrong size, because one salicide-block box over resistors of mixed lengths covered the shorter ones' contact heads; each length group now has its own boxes.
 PD's and PDB's gate bars overlapped once stretched to their spines, which left no track for PD; their spines now leave at opposite edges with their devices at the row ends.
 The node between the nulling resistor and the Miller capacitor had only one piece in the block and so no spine; a net listed among a block's exits now always gets one, which leaves the core's drawing unchanged.
+
+The sequencer cut for power-down
+--------------------------------
+
+With the clock stopped, the sequencer's 11 flip-flops and 33 other cells leaked about 220 nA at ff_hot, and the 2 ns edges of CLK drew about 100 nA more in the cells on it, so the logic took 340 nA of the channel's 456 nA.
+It is now seven flip-flops and twelve gates behind one OR gate on CLK, 97 nA of 213 nA at ff_hot (``doc/power_down.rst``).
+On the way, synthesis stopped at elaboration on an instance named ``cell``, a SystemVerilog keyword.
+The testbench then read every output unknown, because the flip-flops reset on PD's rising edge and PD was high from time zero; it now raises PD from unknown at time zero, as the pin does with the supply.
+CTS put six buffers and a dummy load on clock nets of five and three sinks (about 20 nA), which are now removed after CTS, and synthesis chose or2_2 and, for area, cells of size 4, so every size above the smallest is on the don't-use list.
+The per-cell power-down run (``make pd-cells``) took minutes a microsecond under KLU with a meter in every cell's supply, and uses Sparse.
+

@@ -38,11 +38,11 @@ In boost the integral gain is about K² = 100 times and the proportional gain, t
 The class-AB splitter divides the control current between an NMOS sink mirror and a PMOS source mirror, each dividing by about 1000, and their output devices (8 series NMOS of 0.15 µm by 0.13 µm, 4 series PMOS of 0.15 µm by 0.5 µm) are the source-sink pair at IN; the quiescent current I_q is 26 nA and does not change with BOOST.
 While RST is high both integral pairs are diverted to VCM, so C_s holds, and three small switches hold each node of the fixed integral branch at its twin in the steered pair, so that the branch starts up with the rest; in power-down C_s itself is parked at VCM.
 
-The wake-up sequencer (`rtl/wake_seq.sv`) synchronises PD's release in two flip-flops, then holds RST for 3 and BOOST for 46 clock cycles, and raises READY one cycle after BOOST's fall.
+The wake-up sequencer (`rtl/wake_seq.sv`) counts clock edges after PD's release in an eight-state Johnson ring of four flip-flops, whose first two are the release's two-flop synchroniser, and a stage count of three that steps once a turn of the ring; RST falls 5 edges, BOOST 48 and READY rises 49 edges after the release, each decoded where only one input of its decode changes, so that none glitches.
 PD is asynchronous, so at 1 MHz BOOST falls 47 to 48 µs and READY rises 48 to 49 µs after the release, by its phase against CLK; at the latest phase BOOST's fall and its transient are over 2 µs before the wakeup rows read OUT, and the 1 µs before READY rises outlasts that transient, so OUT is valid from READY's rise.
-PD sets RST and BOOST at once, and a latch-based clock gate stops the clock to all but the synchroniser while PD is high and once READY is high.
+PD sets RST and BOOST at once and resets every flip-flop, and one OR gate, the only cell on CLK, holds the clock high while PD or READY is high, so that nothing switches in power-down (`doc/power_down.rst`).
 The benches co-simulate it in Icarus through ngspice's d_cosim, and its outputs reach the channel through bridges with 1 ns edges; the pd bench instead carries its routed netlist on the kit's standard-cell transistors, so that the power-down current includes the logic's.
-`flow/run` (`make flow`) takes it through OpenROAD-flow-scripts on sg13g2_stdcell at 100 MHz with the clock gate mapped to sg13g2_lgcp_1, with a clock tree only on the gated clock and no port buffers, because every cell on CLK toggles in power-down.
+`flow/run` (`make flow`) takes it through OpenROAD-flow-scripts on sg13g2_stdcell at 100 MHz in a strip of 36 µm by 60 µm, with the smallest size of each cell, no clock tree and no port buffers, and with its Metal1 rails on Metal4 straps of its own that end as pins DVDD and DVSS, in place of the stock TopMetal grid.
 Its self-checking testbench and its reset test from an unknown state are in `tests/rtl/`.
 
 The Verilog-A model (`model/lizard_ohm.va`, `make model`) is the channel as its small-signal circuit: the CSA's finite g_m1 with C_in and its load, the differentiator's coupled second-order response, the PI servo through the attenuator with its gear, and white and 1/f noise densities.

@@ -25,7 +25,7 @@ The README explains each block and how the benches drive it.
 ## Power-down and wake-up
 
 While PD is high the bias is off, every static path is cut, C_s of the servo is parked at VCM, RST and BOOST are held high and READY is low.
-The clock then reaches only the two flip-flops of PD's synchroniser.
+CLK then reaches only one OR gate, which holds the sequencer's clock high, so no cell switches.
 PD must be held high from power-up until VDD, IBIAS and CLK are valid, because PD is the sequencer's only reset.
 
 When PD falls, the sequencer counts CLK edges after its two-flop synchroniser:
