@@ -220,6 +220,6 @@ The figures in the Fix column come from the sign-off run at commit 86ba89c (``si
    * - OWN-1
      - A draw in which one output stack of the attenuator is about 3.7 times weak leaves the boosted loop ringing slowly, and the step at BOOST's fall follows CSAOUT's remaining error. Found in this project's runs, not by the review: over 20 samples at tt before the CSA's cascodes changed (commit ca8df18), one such draw read 40.2 pA.
      - medium
-     - Not mended; three recorded attempts are in ``doc/failures.rst``. The draws of the current netlist read 5.18 pA at worst in the wakeup_mismatch row, and a series gate offset on one stack in scratch runs at tt on the servo of commit ca8df18 read 9.4, 6.6 and 24.8 pA at 2.5, 3 and 3.7 times weak on the sink side.
+     - Not mended; three recorded attempts are in ``doc/failures.rst``. The draws of the current netlist read 5.18 pA at worst in the wakeup_mismatch row at commit 86ba89c and 8.29 pA at commit 6ed43cb, once the bias was simulated from its extraction, and a series gate offset on one stack in scratch runs at tt on the servo of commit ca8df18 read 9.4, 6.6 and 24.8 pA at 2.5, 3 and 3.7 times weak on the sink side.
      - wakeup_mismatch (8 draws); the weak-stack runs are scratch runs, not part of CI
 

@@ -251,7 +251,7 @@ Three attempts were made and recorded, each at tt on the weak-stack cases:
 None was kept, and wakeup_mismatch was left open with its best figure.
 The directions not tried are a shift that is bumpless away from balance (R_b shorted while the steered share still feeds C_s, and the dump after it), a transconductor from C_s whose gain rises with the hold node's swing, where the margin at 1 nA is 68 to 70 deg, and stacks with enough area that such a draw becomes improbable, paid for in pole and floor.
 
-The CSA's new devices changed the mismatch draws of the whole netlist, and in the sign-off runs since (commits c8fb84b and 86ba89c) no draw is that weak: wakeup_mismatch reads 3.83 and 5.18 pA, so the row is off the pending list.
+The CSA's new devices changed the mismatch draws of the whole netlist, and in the sign-off runs since (commits c8fb84b and 86ba89c) no draw is that weak: wakeup_mismatch reads 3.83 and 5.18 pA, and 8.29 pA at commit 6ed43cb with the bias extracted, so the row is off the pending list.
 The sensitivity itself is not mended; it is kept as case OWN-1 of the design review.
 
 VDD into IN through the input pair's cascodes
