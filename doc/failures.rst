@@ -323,3 +323,11 @@ The testbench then read every output unknown, because the flip-flops reset on PD
 CTS put six buffers and a dummy load on clock nets of five and three sinks (about 20 nA), which are now removed after CTS, and synthesis chose or2_2 and, for area, cells of size 4, so every size above the smallest is on the don't-use list.
 The per-cell power-down run (``make pd-cells``) took minutes a microsecond under KLU with a meter in every cell's supply, and uses Sparse.
 
+A slow power-down transient on the drawn differentiator
+-------------------------------------------------------
+
+With the drawn differentiator in the channel, the pd bench took over 20 minutes a corner, at about 20 times the schematic's Newton iterations, and the channel went back to the leaf's schematic.
+It was first blamed on 18 floating nets in the leaf's extraction, but those are the rppd bodies, which the kit's Magic rules give capacitance and which no device holds, so signoff ties each down with a large resistor (csa_core's extraction has 112 of them).
+Removing them changed nothing over 3 us of the earlier sequencer (43,284 against 45,158 iterations), while the same netlist without KLU, or without the leaf's wiring capacitors, needed about 2,200; no single capacitor was to blame.
+With the sequencer cut for power-down (commit a7fd521) the same bench under KLU with the drawn leaf ran in 74 s at tt in a scratch run (14.04 nA); the channel goes over to the leaf once a sign-off run has used it.
+

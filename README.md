@@ -49,7 +49,7 @@ The Verilog-A model (`model/lizard_ohm.va`, `make model`) is the channel as its 
 Its command bench takes every parameter from runs of the blocks at the bench's corner and compares the model's AC with the transistors', and `make record` runs 20 ms of translocation steps on it.
 
 The drawn core (`csa_core`: the CSA, the servo, C_int and the reset switch) is drawn by `layout/csa_core.py` from the kit's PCells, with the input pair in common centroid and dummies, and is 208.9 µm by 162.1 µm (33,857 µm²).
-The same script draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel simulates the bias from its extraction; it still simulates the differentiator from its schematic, because the leaf's extraction holds floating nets that slow the pd transient over tenfold, and the channel is not yet drawn as one macro (`signoff/pending`).
+The same script draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel simulates the bias from its extraction; it still simulates the differentiator from its schematic, because with the drawn leaf the pd transient took over 20 minutes under KLU on the earlier sequencer; on the present one scratch runs of pd with the leaf take under 2 minutes a corner (14.0 nA at tt, 212.5 nA at ff_hot), but no sign-off run has used the leaf yet. The channel is not yet drawn as one macro (`signoff/pending`).
 Its extraction (capacitance only) is merged finger by finger into multi-finger transistors named as in the schematic (`python3 -m lizard_ohm.extraction`), which simulates about fifteen times faster than Magic's one device a finger, and signoff matches that netlist against the schematic before it uses it.
 
 ![Layout of csa_core](doc/csa_core.png)

@@ -198,6 +198,6 @@ With PD high no cell switches, so the logic draws only the leakage of its 19 cel
 ## Layout
 
 The drawn core (the CSA, the servo, C_int and the reset switch) is 208.9 µm by 162.1 µm, drawn by `layout/csa_core.py` from the kit's PCells with the CSA's input pair in common centroid with dummies.
-`layout/csa_core.py` also draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel simulates the bias from its extraction; it still simulates the differentiator from its schematic, because the leaf's extraction holds floating nets that slow the pd transient over tenfold, and the channel is not yet drawn as one macro (`signoff/pending`).
+`layout/csa_core.py` also draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel simulates the bias from its extraction; it still simulates the differentiator from its schematic, because with the drawn leaf the pd transient took over 20 minutes under KLU on the earlier sequencer; on the present one scratch runs of pd with the leaf take under 2 minutes a corner (14.0 nA at tt, 212.5 nA at ff_hot), but no sign-off run has used the leaf yet. The channel is not yet drawn as one macro (`signoff/pending`).
 
 ![Layout of csa_core](csa_core.png)
