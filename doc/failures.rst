@@ -170,7 +170,7 @@ Power grid of the sequencer's small die
 ---------------------------------------
 
 With a die sized to the sequencer's 38 cells, the flow's stock power grid stopped with PDN-0185, because its TopMetal stripes need a core of about 80 um a side.
-The die is now fixed at 120 um by 120 um in ``flow/config.mk``, at a low placement density.
+The die was then fixed at 120 um by 120 um, at a low placement density; it is now a strip of 36 um by 60 um with a power grid of its own (below).
 
 Layout
 ------
@@ -251,7 +251,7 @@ Three attempts were made and recorded, each at tt on the weak-stack cases:
 None was kept, and wakeup_mismatch was left open with its best figure.
 The directions not tried are a shift that is bumpless away from balance (R_b shorted while the steered share still feeds C_s, and the dump after it), a transconductor from C_s whose gain rises with the hold node's swing, where the margin at 1 nA is 68 to 70 deg, and stacks with enough area that such a draw becomes improbable, paid for in pole and floor.
 
-The CSA's new devices changed the mismatch draws of the whole netlist, and in the sign-off runs since (commits c8fb84b and 86ba89c) no draw is that weak: wakeup_mismatch reads 3.83 and 5.18 pA, so the row is off the pending list.
+The CSA's new devices changed the mismatch draws of the whole netlist, and in the sign-off runs since (commits c8fb84b and 86ba89c) no draw is that weak: wakeup_mismatch reads 3.83 and 5.18 pA, and 8.29 pA at commit 6ed43cb with the bias extracted, so the row is off the pending list.
 The sensitivity itself is not mended; it is kept as case OWN-1 of the design review.
 
 VDD into IN through the input pair's cascodes
@@ -296,4 +296,38 @@ A time point written four times
 
 In ``make crossings`` at commit 86ba89c the wake bench at ss_bcs_passives and -1 nA gave no figure: ngspice had written the point at 47.002 us, a clock edge, four times with the same values, and the post refuses a time axis that does not rise strictly.
 A row equal to the one before it in every column carries nothing, so the table reader now drops it; a repeated time with other values is still refused.
+
+
+Drawing the bias
+----------------
+
+The first drawing of the bias found no track for PDIN in the switch row: the power-down buffers' NMOS and PMOS gate bars did not overlap, so PDIN's spine fell between them and its bar's extension hit the others. The buffers now sit in aligned columns after the PDB switches.
+With one channel over two rows of self-cascode halves, eight nets had seven tracks; each row of upper halves now has a channel of its own.
+Two rows that shared one gate bar drew their contact rows over each other where the bars differed in length, which broke CntB.a1, CntB.b, CntB.b2 and Cnt.b and shorted nets in LVS; each row keeps its own gate bar.
+
+Drawing the differentiator
+--------------------------
+
+C_d could not be one MIM: the kit allows at most 5625 um^2 a plate (MIM.g), so it is two plates of 81.6 um by 40.8 um in parallel, whose extra edge adds 6.5 fF (0.07 %).
+The first LVS read two of the OTA's resistors at the wrong size, because one salicide-block box over resistors of mixed lengths covered the shorter ones' contact heads; each length group now has its own boxes.
+PD's and PDB's gate bars overlapped once stretched to their spines, which left no track for PD; their spines now leave at opposite edges with their devices at the row ends.
+The node between the nulling resistor and the Miller capacitor had only one piece in the block and so no spine; a net listed among a block's exits now always gets one, which leaves the core's drawing unchanged.
+
+The sequencer cut for power-down
+--------------------------------
+
+With the clock stopped, the sequencer's 11 flip-flops and 33 other cells leaked about 220 nA at ff_hot, and the 2 ns edges of CLK drew about 100 nA more in the cells on it, so the logic took 340 nA of the channel's 456 nA.
+It is now seven flip-flops and twelve gates behind one OR gate on CLK, 97 nA of 213 nA at ff_hot (``doc/power_down.rst``).
+On the way, synthesis stopped at elaboration on an instance named ``cell``, a SystemVerilog keyword.
+The testbench then read every output unknown, because the flip-flops reset on PD's rising edge and PD was high from time zero; it now raises PD from unknown at time zero, as the pin does with the supply.
+CTS put six buffers and a dummy load on clock nets of five and three sinks (about 20 nA), which are now removed after CTS, and synthesis chose or2_2 and, for area, cells of size 4, so every size above the smallest is on the don't-use list.
+The per-cell power-down run (``make pd-cells``) took minutes a microsecond under KLU with a meter in every cell's supply, and uses Sparse.
+
+A slow power-down transient on the drawn differentiator
+-------------------------------------------------------
+
+With the drawn differentiator in the channel, the pd bench took over 20 minutes a corner, at about 20 times the schematic's Newton iterations, and the channel went back to the leaf's schematic.
+It was first blamed on 18 floating nets in the leaf's extraction, but those are the rppd bodies, which the kit's Magic rules give capacitance and which no device holds, so signoff ties each down with a large resistor (csa_core's extraction has 112 of them).
+Removing them changed nothing over 3 us of the earlier sequencer (43,284 against 45,158 iterations), while the same netlist without KLU, or without the leaf's wiring capacitors, needed about 2,200; no single capacitor was to blame.
+With the sequencer cut for power-down (commit a7fd521) the same bench under KLU with the drawn leaf ran in 74 s at tt in a scratch run (14.04 nA); the channel goes over to the leaf once a sign-off run has used it.
 
