@@ -12,7 +12,7 @@ MACRO_SCHEMATICS := spice/lizard_ohm_macro.spice $(CORE_SCHEMATICS) $(DIFFERENTI
     build/flow/wake_seq_gates.spice
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/wake_seq/base
 
-.PHONY: all rtl layout extract flow macro model test seq tt signoff crossings wake-sweep supply-step pd-cells record clean
+.PHONY: all rtl layout extract flow macro wires model test seq tt signoff crossings wake-sweep supply-step pd-cells record clean
 
 all: rtl extract flow macro model
 
@@ -49,6 +49,16 @@ build/extracted/lizard_ohm_macro_merged.spice: build/layout/lizard_ohm_macro.gds
 	signoff extract layout/macro_extract.toml lizard_ohm_macro
 	python3 -m lizard_ohm.extraction build/extracted/lizard_ohm_macro.spice $@ lizard_ohm_macro $(MACRO_SCHEMATICS) \
 	    --fold-floating --gates xsequencer build/flow/wake_seq_cells.spice
+
+# outside CI: the wires between the leaves, from the macro's extraction less each leaf's own, as
+# spice/channel.spice takes them
+WIRES := build/extracted/lizard_ohm_macro.spice spice/lizard_ohm_macro.spice xcore=build/extracted/csa_core.spice \
+    xbias=build/extracted/bias.spice xdifferentiator=build/extracted/differentiator.spice
+wires: macro
+	signoff extract layout/macro_extract.toml bias
+	signoff extract layout/macro_extract.toml differentiator
+	python3 -m lizard_ohm.wires $(WIRES)
+	python3 -m lizard_ohm.wires $(WIRES) --spice
 
 model: build/model/lizard_ohm.osdi
 

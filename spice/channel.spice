@@ -9,15 +9,51 @@ xcore VDD VSS IN CSAOUT CSA_DRIVE SERVO_SENSE VCM IB_CSA IB_SERVO RST BOOST PD P
 
 xdifferentiator VDD VSS CSAOUT OUT DIFF_DRIVE VCM IB_DIFF PD PDB differentiator
 
-* wire loads, estimated at 0.1 fF/um of Metal2 over a 250 um by 200 um channel
-cw_csaout CSAOUT VSS 15f
-cw_out OUT VSS 15f
-cw_vcm VCM VSS 25f
-cw_bias_csa IB_CSA VSS 10f
-cw_bias_diff IB_DIFF VSS 15f
-cw_bias_servo IB_SERVO VSS 10f
-cw_pd PD VSS 25f
-cw_pdb PDB VSS 25f
+* The wires between the leaves, from the macro's extraction (make wires, on layout/macro.py's drawing): each
+* capacitance between two of the channel's nets in the macro less what the leaves' own extractions hold
+* there. Couplings of 0.5 fF or more between channel nets stand as they are; the rest of each net's wire (over
+* the leaves' inner nets, to the logic's CLK, READY and DVDD, and the smaller couplings) goes to VSS. The
+* lines below are what python3 -m lizard_ohm.wires --spice printed, in the channel's names (the macro's PD is
+* PDIN here, its PD_BUFFERED is PD).
+cw_boost_csaout BOOST CSAOUT 2.1f
+cw_boost_ib_servo BOOST IB_SERVO 4.5f
+cw_boost_pd BOOST PDIN 3.4f
+cw_boost_rst BOOST RST 15.8f
+cw_csaout_ib_csa CSAOUT IB_CSA 5.6f
+cw_csaout_vcm CSAOUT VCM 12.9f
+cw_csaout_vdd CSAOUT VDD 1.5f
+cw_ib_csa_ib_diff IB_CSA IB_DIFF 2.5f
+cw_ib_csa_ib_servo IB_CSA IB_SERVO 5.1f
+cw_ib_csa_vdd IB_CSA VDD 0.8f
+cw_ib_diff_ib_servo IB_DIFF IB_SERVO 2.5f
+cw_ib_diff_pd IB_DIFF PDIN 1.5f
+cw_ib_diff_vcm IB_DIFF VCM 8.4f
+cw_ib_servo_vdd IB_SERVO VDD 0.6f
+cw_ibias_pdb IBIAS PDB 2.3f
+cw_ibias_vdd IBIAS VDD 0.7f
+cw_out_pd OUT PDIN 12.8f
+cw_out_pdb OUT PDB 1.6f
+cw_pd_rst PDIN RST 2.5f
+cw_pd_vdd PDIN VDD 3.1f
+cw_pd_buffered_pdb PD PDB 9.0f
+cw_pd_buffered_vdd PD VDD 0.6f
+cw_pdb_rst PDB RST 14.0f
+cw_pdb_vdd PDB VDD 0.6f
+cw_vcm_vdd VCM VDD 1.1f
+cw_boost BOOST VSS 7.1f
+cw_csaout CSAOUT VSS 9.5f
+cw_ib_csa IB_CSA VSS 1.4f
+cw_ib_diff IB_DIFF VSS 1.9f
+cw_ib_servo IB_SERVO VSS 1.5f
+cw_ibias IBIAS VSS 1.7f
+cw_in IN VSS 15.2f
+cw_out OUT VSS 5.8f
+cw_pd PDIN VSS 24.5f
+cw_pd_buffered PD VSS 1.3f
+cw_pdb PDB VSS 4.5f
+cw_rst RST VSS 7.2f
+cw_vcm VCM VSS 3.8f
+cw_vdd VDD VSS 57.3f
 .ends channel_split
 
 .subckt channel VDD VSS IN OUT VCM IBIAS PDIN RST BOOST
