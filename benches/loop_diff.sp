@@ -1,6 +1,7 @@
 * Lizard-Ohm loop_diff: differentiator loop at the OTA output, by Tian's double injection
 .param idc=100p
-.option klu
+* No KLU: with it the operating point at ss_cold with the drawn differentiator failed every stepping and
+* fell back to a transient, as the drawn core's did in the ac bench; Sparse finds it by gmin stepping.
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13

@@ -289,11 +289,17 @@ def device_noise_totals(path):
     return own
 
 
+def block_of(device, blocks):
+    """The label of the first of blocks' keys that a device's path holds, or 'other'. A key of parts joined
+    by '+' needs all of them: an extracted leaf's devices are named by their leaf alone, and its resistors
+    by the kit's rppd (nr1) inside it."""
+    parts = device.lower().replace("_", ".").split(".")
+    return next((label for key, label in blocks.items() if all(part in parts for part in key.split("+"))), "other")
+
+
 def noise_by_block(totals, blocks):
-    """RSS of the device totals grouped by the first of blocks' name parts that a device's path holds."""
+    """RSS of the device totals grouped by the first of blocks' keys that a device's path holds."""
     shares = dict.fromkeys(list(blocks.values()) + ["other"], 0.0)
     for device, value in totals.items():
-        parts = device.lower().replace("_", ".").split(".")
-        block = next((label for key, label in blocks.items() if key in parts), "other")
-        shares[block] += value ** 2
+        shares[block_of(device, blocks)] += value ** 2
     return {label: math.sqrt(power) for label, power in shares.items()}

@@ -472,9 +472,7 @@ def block_spectra(names, values, blocks):
     for device, spectrum in spectra.items():
         if part_of_another(device):
             continue
-        parts = device.lower().replace("_", ".").split(".")
-        label = next((label for key, label in blocks.items() if key in parts), "other")
-        power[label] += spectrum ** 2
+        power[measure.block_of(device, blocks)] += spectrum ** 2
     return power
 
 

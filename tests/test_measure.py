@@ -343,3 +343,14 @@ def test_deviation_after_refuses_an_edge_outside_the_run():
     time = np.linspace(0, 10e-6, 101)
     with pytest.raises(measure.MeasureError):
         measure.deviation_after(time, np.zeros_like(time), 30e-6, before=(-5e-6, -0.1e-6), after=(0, 20e-6))
+
+
+def test_block_of_takes_joined_parts_for_an_extracted_leaf():
+    blocks = {"xdiff": "differentiator", "xrf": "feedback", "xdifferentiator+nr1": "feedback",
+              "xdifferentiator": "differentiator"}
+    # the schematic's names, then the extracted leaf's, whose devices are named by the leaf alone
+    assert measure.block_of("n.xchannel.xdifferentiator.xrf.nr1", blocks) == "feedback"
+    assert measure.block_of("n.xchannel.xdifferentiator.xdiff.xm1.nsg13_lv_nmos", blocks) == "differentiator"
+    assert measure.block_of("n.xchannel.xdifferentiator.x9.nr1", blocks) == "feedback"
+    assert measure.block_of("n.xchannel.xdifferentiator.x0.nsg13_lv_nmos", blocks) == "differentiator"
+    assert measure.block_of("n.xchannel.xcore.x29.nr1", blocks) == "other"
