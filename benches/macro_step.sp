@@ -1,11 +1,13 @@
 * Lizard-Ohm macro step: transimpedance of the whole macro from +-500 pA steps with 20 ns edges on 100 pA DC
 * The macro wakes from power-down through its own sequencer and settles for 100 us before the first step.
 .param idc=100p t_release=2u
-* tight tolerance, as in the channel's step bench, and gear integration for the sequencer's cells, as in
-* the pd bench
+* tight tolerance, as in the channel's step bench; gear integration with a truncation-error factor of 1 for
+* the sequencer's cells, which switch at every clock edge here: under trap the cells alone stopped with
+* 'timestep too small' at a clock edge at ss_cold, and so did the whole macro under gear with the default
+* factor of 7 (doc/failures.rst, "The macro's step bench stops at a clock edge")
 .option reltol=1e-4
 .option klu
-.option method=gear
+.option method=gear trtol=1
 .include fixture.spice
 .include power_up.spice
 

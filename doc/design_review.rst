@@ -210,13 +210,13 @@ The figures in the Fix column come from the sign-off run at commit 86ba89c (``si
    * - DR-25
      - A move of the channel's VSS against VCM reaches IN through the input pair's bulk; a neighbour's wake-up or the sequencer's clock on shared straps makes such moves.
      - medium
-     - The psr bench drives the channel's VSS pin alone as well and prints it, with no row: 116 to 137 nA/V at 100 kHz over the corners, CSAOUT following VSS at about 0 dB, a coupling of about 180 to 230 fF into IN. The remedy is the macro's own straps for the logic and a current-free ground for the core's substrate, which is not drawn yet.
-     - the psr bench's VSS figures; open until the macro is drawn
+     - The psr bench drives the channel's VSS pin alone as well and prints it, with no row: 116 to 137 nA/V at 100 kHz over the corners, CSAOUT following VSS at about 0 dB, a coupling of about 180 to 230 fF into IN. The macro (``layout/macro.py``) gives the logic straps and pins of its own (DVDD, DVSS) at its right edge, and runs the core's VSS line to the VSS strap alone, so that no other block's current and none of the logic's flows in the line that ties the core's substrate; that line still carries the core's own current, and a tie that carries none is open (``signoff/pending``, lizard_ohm_channel:substrate_tie).
+     - the psr bench's VSS figures; DRC and LVS of the macro in ``signoff/macro.toml``; partly open
    * - DR-26
      - The sequencer's flow die (120 um square for the stock power grid) fits in no free strip beside the core of a 250 um macro, and the stock grid crosses the macro's straps.
      - medium
-     - The flow places the sequencer in a strip of 36 um by 60 um without the stock grid, its Metal1 rails on Metal4 straps of its own that end as pins DVDD and DVSS on the top and bottom edges, and its signal pins on the left edge. The channel is not yet drawn as one macro.
-     - flow_setup, flow_hold and flow_violations on the strip; the macro's own checks once it is drawn
+     - The flow places the sequencer in a strip of 36 um by 60 um without the stock grid, its Metal1 rails on Metal4 straps of its own that end as pins DVDD and DVSS on the top and bottom edges, and its signal pins on the left edge. The macro places that strip's GDS in its top row beside the differentiator and passes DRC and LVS with the sequencer's cells included.
+     - flow_setup, flow_hold and flow_violations on the strip; DRC, LVS and the step row macro_function of ``signoff/macro.toml``
    * - OWN-1
      - A draw in which one output stack of the attenuator is about 3.7 times weak leaves the boosted loop ringing slowly, and the step at BOOST's fall follows CSAOUT's remaining error. Found in this project's runs, not by the review: over 20 samples at tt before the CSA's cascodes changed (commit ca8df18), one such draw read 40.2 pA.
      - medium

@@ -329,5 +329,23 @@ A slow power-down transient on the drawn differentiator
 With the drawn differentiator in the channel, the pd bench took over 20 minutes a corner, at about 20 times the schematic's Newton iterations, and the channel went back to the leaf's schematic.
 It was first blamed on 18 floating nets in the leaf's extraction, but those are the rppd bodies, which the kit's Magic rules give capacitance and which no device holds, so signoff ties each down with a large resistor (csa_core's extraction has 112 of them).
 Removing them changed nothing over 3 us of the earlier sequencer (43,284 against 45,158 iterations), while the same netlist without KLU, or without the leaf's wiring capacitors, needed about 2,200; no single capacitor was to blame.
-With the sequencer cut for power-down (commit a7fd521) the same bench under KLU with the drawn leaf ran in 74 s at tt in a scratch run (14.04 nA); the channel goes over to the leaf once a sign-off run has used it.
+With the sequencer cut for power-down (commit a7fd521) the same bench under KLU with the drawn leaf ran in 74 s at tt in a scratch run (14.04 nA).
+The channel went over to the leaf at commit 70255dd; in the sign-off run of that configuration (before the commit, with the wires still estimated) pd took 41 to 82 s a corner, 212.47 nA at worst at ff_hot.
+
+The extracted differentiator in the channel's benches
+-----------------------------------------------------
+
+That first sign-off run with the drawn differentiator met every row that gave a figure but gave none for two.
+The loop_diff bench's operating point at ss_cold came from ngspice's transient fallback under KLU, as the drawn core's had in the ac bench; loop_diff now runs under Sparse, 92.9 deg at ss_cold in a scratch run.
+The model bench stopped at every corner on an empty target: it fits the model's differentiator noise to the transistors' noise of the devices whose path holds xdiff, and the leaf's extraction names its devices by the leaf alone (x0, x9), so nothing held xdiff and R_f's noise went to the rest.
+The noise breakdown now also takes the leaf's own devices as the OTA's, and its rppd segments (the kit's r1 inside each) as R_f's; the model bench then met its row at tt, 0.76 % (scratch run).
+
+The macro's step bench stops at a clock edge
+--------------------------------------------
+
+In the macro's first sign-off run the step bench stopped at ss_cold with 'timestep too small' 49.5 us into the run, at a clock edge, and gave no figure.
+The sequencer switches there as the kit's cells, on transistors, where every channel bench co-simulates it or holds it still.
+The node that ngspice named was each time the first node of the deck, VCM in the macro's bench and PD in a deck of the sequencer's cells alone, so the whole matrix failed to converge and no one node was to blame.
+The cells alone stopped the same way at ss_cold under trap integration, with or without KLU, at reltol 1e-3 and with a looser abstol, and passed under gear; the whole macro under trap passed at ss_cold but stopped at ss_hot and ff_hot with the 5 ns step limit and at tt and ff_hot without it, and under gear it stopped at ss_cold only (at 9.5 us without the step limit).
+Under gear with the truncation-error factor trtol at 1 in place of 7 the macro's step passed at ss_cold (10.92 to 11.10 MOhm over the four steps, scratch run), as did a 10 TOhm shunt on every node, which was not kept since it changes the circuit; the bench now sets trtol = 1.
 

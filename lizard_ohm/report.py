@@ -12,9 +12,9 @@ CONFIG = Path("signoff/lizard_ohm.toml")
 TABLE = Path("build/signoff/lizard_ohm/spec/table.md")
 TARGETS = [Path("README.md"), Path("doc/datasheet.md")]
 
-CHANNEL = "extracted core"
-VIEWS = {"model": "model and extracted core", "seq_bench": "RTL", "seq_reset": "RTL", "flow": "routed layout",
-         "pd": "extracted core, logic as cells"}
+CHANNEL = "extracted leaves"
+VIEWS = {"model": "model and extracted leaves", "seq_bench": "RTL", "seq_reset": "RTL", "flow": "routed layout",
+         "pd": "extracted leaves, logic as cells"}
 
 
 class ReportError(Exception):
@@ -46,13 +46,13 @@ def with_views(table, row_views):
 
 
 def caption(run):
-    return (f"Figures from `signoff run signoff/lizard_ohm.toml` {run}. In the rows marked 'extracted core' the CSA, the servo, "
-            "C_int and the reset switch are simulated from their extracted layout (capacitance only, fingers merged), and the "
-            "differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status "
-            "words say 'schematic' because those two blocks are not drawn. The pd row adds the sequencer as the kit's standard "
-            "cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the "
-            "sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: "
-            "their limits are the project's, in signoff/lizard_ohm.toml.")
+    return (f"Figures from `signoff run signoff/lizard_ohm.toml` {run}. In the rows marked 'extracted leaves' the core (the CSA, "
+            "the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their "
+            "extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's "
+            "extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model "
+            "row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed "
+            "layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in "
+            "signoff/lizard_ohm.toml. The step on the whole extracted macro is the row of signoff/macro.toml, outside this table.")
 
 
 def main(argv):

@@ -39,8 +39,8 @@ def test_each_row_gets_the_view_of_its_bench():
     table = report.with_views(TABLE, report.views(LIMITS)).splitlines()
     assert table[0].endswith("| Status | View |")
     assert table[2].endswith("| met | routed layout |")
-    assert table[3].endswith("| met on the schematic | extracted core |")
-    assert report.views(LIMITS)["Model bandwidth"] == "model and extracted core"
+    assert table[3].endswith("| met on the schematic | extracted leaves |")
+    assert report.views(LIMITS)["Model bandwidth"] == "model and extracted leaves"
 
 
 def test_a_row_that_the_limits_do_not_name_fails():
@@ -55,5 +55,5 @@ def test_a_table_without_its_header_fails():
 
 def test_the_projects_own_rows_are_marked():
     row_views = report.views(LIMITS, OWN)
-    assert row_views["Supply gain"] == "extracted core, the project's own row"
-    assert row_views["Bandwidth"] == "extracted core"
+    assert row_views["Supply gain"] == "extracted leaves, the project's own row"
+    assert row_views["Bandwidth"] == "extracted leaves"

@@ -49,15 +49,26 @@ The Verilog-A model (`model/lizard_ohm.va`, `make model`) is the channel as its 
 Its command bench takes every parameter from runs of the blocks at the bench's corner and compares the model's AC with the transistors', and `make record` runs 20 ms of translocation steps on it.
 
 The drawn core (`csa_core`: the CSA, the servo, C_int and the reset switch) is drawn by `layout/csa_core.py` from the kit's PCells, with the input pair in common centroid and dummies, and is 208.9 µm by 162.1 µm (33,857 µm²).
-The same script draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel simulates the bias from its extraction; it still simulates the differentiator from its schematic, because with the drawn leaf the pd transient took over 20 minutes under KLU on the earlier sequencer; on the present one scratch runs of pd with the leaf take under 2 minutes a corner (14.0 nA at tt, 212.5 nA at ff_hot), but no sign-off run has used the leaf yet. The channel is not yet drawn as one macro (`signoff/pending`).
+The same script draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel simulates all three leaves from their extractions.
 Its extraction (capacitance only) is merged finger by finger into multi-finger transistors named as in the schematic (`python3 -m lizard_ohm.extraction`), which simulates about fifteen times faster than Magic's one device a finger, and signoff matches that netlist against the schematic before it uses it.
 
 ![Layout of csa_core](doc/csa_core.png)
 
+The whole channel is one hard macro, drawn by `layout/macro.py` (`make macro`) from the same leaves and the routed sequencer's GDS: 229.4 µm by 304.0 µm (69,730 µm²), against the plan's 250 µm by 250 µm.
+The core sits at the bottom, mirrored so that its bus faces a channel of Metal5 tracks; above the tracks stand the bias, the differentiator and the sequencer's strip in a row.
+IN comes in on TopMetal2 at the left edge, where the pore's pad is, straight over the core's input stage; VCM and IBIAS leave on Metal5 at the left edge, and OUT, PD, READY and CLK at the right.
+VSS and VDD are TopMetal1 straps over the whole height at the left edge and DVSS and DVDD the logic's own at the right, so that macros abut in a column and the logic's supply currents return on straps of their own; the core's VSS line runs to its strap alone, so that no other block's current, and none of the logic's, flows in the line that ties the core's substrate (that line still carries the core's own current; a tie that carries none is open in `signoff/pending`).
+The substrate joins VSS and DVSS, so the extraction and the macro's schematic (`spice/lizard_ohm_macro.spice`) join them too.
+The script also writes the macro's LEF abstract (size, every port on its metal, every metal layer obstructed).
+Its configuration, `signoff/macro.toml`, runs DRC and LVS on the whole macro with the sequencer's kit cells, checks the LEF, and reruns the step bench on the extracted macro at every corner as its one row, macro_function; that bench simulates the sequencer from its routed netlist on the kit's cells, with the flow's wire capacitances, in place of its extracted transistors.
+`make wires` subtracts each leaf's own extraction from the macro's, and `spice/channel.spice` takes what is left on the nets between the leaves as its wire capacitances: about 15 fF on IN, 32 fF on CSAOUT and 20 fF on OUT, of which 12.8 fF couples OUT to PD and 12.9 fF CSAOUT to VCM.
+
+![Layout of the macro](doc/lizard_ohm_macro.png)
+
 ## Simulation conditions
 
 Every bench drives the channel from the specification's pore model (10 GΩ ∥ 1 pF with a DC current and steps with 20 ns edges), feeds VCM through 1 kΩ, takes IBIAS from a PMOS mirror leg on its own supply, feeds PD and CLK through 1 kΩ with 2 ns edges, and loads OUT with 2 pF.
-The drawn core is simulated from its extracted layout; the differentiator and the bias from their schematics with junction areas, and with wire loads estimated at 0.1 fF per µm of Metal2 on the nets between them in `spice/channel.spice`.
+The core, the differentiator and the bias are simulated from their extracted layouts, with the wire capacitances between them that the macro's extraction shows (`make wires`, in `spice/channel.spice`).
 The transient benches (step, wake, active, pd) power the chip up from zero in their first microsecond with PD held high, because the operating point in power-down does not converge at ss_cold, and then wake the channel through its sequencer, as the chip does.
 The AC, noise, loop, servo and offset benches start from ngspice's operating point of the awake channel with two 10 GΩ aids, from C_s to VCM and (noiseless) across C_int, because neither integrator has a DC path and the operating point otherwise lands railed.
 Those aids put the integrators' poles at about 3 Hz and 80 Hz, far under the high-pass corner.

@@ -20,7 +20,8 @@ The README explains each block and how the benches drive it.
 | PD | digital in | Power-down, active high, asynchronous |
 | CLK | digital in | Sequencer clock, 1 MHz for the wake-up timing below |
 | READY | digital out | Rises one clock cycle after BOOST's fall, 48 to 49 µs after PD's release at 1 MHz; OUT is valid from its rise |
-| VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
+| VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V; the analog blocks' supply |
+| DVDD, DVSS | supply | The sequencer's own supply, at VDD's level; DVSS meets VSS through the substrate |
 
 ## Power-down and wake-up
 
@@ -198,6 +199,19 @@ With PD high no cell switches, so the logic draws only the leakage of its 19 cel
 ## Layout
 
 The drawn core (the CSA, the servo, C_int and the reset switch) is 208.9 µm by 162.1 µm, drawn by `layout/csa_core.py` from the kit's PCells with the CSA's input pair in common centroid with dummies.
-`layout/csa_core.py` also draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel simulates the bias from its extraction; it still simulates the differentiator from its schematic, because with the drawn leaf the pd transient took over 20 minutes under KLU on the earlier sequencer; on the present one scratch runs of pd with the leaf take under 2 minutes a corner (14.0 nA at tt, 212.5 nA at ff_hot), but no sign-off run has used the leaf yet. The channel is not yet drawn as one macro (`signoff/pending`).
+`layout/csa_core.py` also draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel's rows simulate all three leaves from their extractions, with the wires between them from the macro's extraction.
 
 ![Layout of csa_core](csa_core.png)
+
+The channel is one hard macro, `lizard_ohm_macro`, 229.4 µm by 304.0 µm (69,730 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
+Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and reruns the step on the extracted macro at every corner.
+
+| Pins | Edge | Layer |
+|---|---|---|
+| IN | left, level with the core's input stage | TopMetal2 |
+| VCM, IBIAS | left, in the channel between the core and the top row | Metal5 |
+| OUT, PD, READY, CLK | right, in the same channel | Metal5 |
+| VSS, VDD | left, straps over the whole height | TopMetal1 |
+| DVSS, DVDD | right, straps over the whole height | TopMetal1 |
+
+![Layout of the macro](lizard_ohm_macro.png)
