@@ -167,7 +167,8 @@ python3 -m pip install -r requirements.txt && make tt     # the sequencer and it
 make test                                                   # the measurement tests
 ```
 
-`make all` builds the sequencer, takes it through the flow (`make flow`), draws the core (`make layout`), merges its extraction (`make extract`) and compiles the model (`make model`); `make signoff` then runs every bench at every corner, as CI does with `.ci/run` for both configurations in `signoff/`.
+`make all` builds the sequencer, takes it through the flow (`make flow`), draws the core, the bias and the differentiator (`make layout`), merges the core's extraction (`make extract`), draws the macro with its LEF and merges its extraction (`make macro`) and compiles the model (`make model`); `make signoff` then runs every bench of the channel at every corner, as CI does with `.ci/run` for every configuration in `signoff/`.
+`make wires` prints the wire capacitances between the leaves from the macro's extraction, in the form that `spice/channel.spice` takes them.
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep`, `make supply-step` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
@@ -177,14 +178,14 @@ Open items are listed in `signoff/pending`, and CI prints that list, its wall ti
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One block a file: csa_ota, servo, reset_switch, diff_ota, bias, and the levels above them (csa_core, channel) |
-| `layout/` | The script that draws csa_core, and the configuration that `signoff extract` reads |
+| `spice/` | One block a file: csa_ota, servo, reset_switch, diff_ota, bias, and the levels above them (csa_core, differentiator, channel, lizard_ohm_macro) |
+| `layout/` | The script that draws csa_core, the bias and the differentiator, the script that places and wires them with the sequencer into the macro, and the configurations that `signoff extract` reads |
 | `rtl/` | The wake-up sequencer, its clock gate, and the shell that ngspice co-simulates |
 | `flow/` | The sequencer's OpenROAD flow script, its configuration and constraints, and the timing command |
 | `model/` | The channel's Verilog-A model |
 | `benches/` | ngspice decks, one for each bench that the specification's rows name |
-| `lizard_ohm/` | Measurements on the benches' results (noise and its blocks, corners, phase margin, settling, range), the model's parameters and record, the gate-level netlist's conversion to SPICE, the extraction merge, the results table and the datasheet's curves |
+| `lizard_ohm/` | Measurements on the benches' results (noise and its blocks, corners, phase margin, settling, range), the model's parameters and record, the gate-level netlist's conversion to SPICE, the extraction merge, the wires between the leaves, the results table and the datasheet's curves |
 | `tests/` | Tests of the measurements; `tests/cases/` holds the decks and netlists that they read, `tests/rtl/` the sequencer's testbenches and `tests/faults/` the planted faults |
-| `signoff/` | The sign-off configurations of the channel and the drawn core, their locked limits and the pending list |
+| `signoff/` | The sign-off configurations of the channel, the drawn core, the bias, the differentiator and the macro, the locked limits and the pending list |
 | `crossings/` | The channel's configuration with the crossing corners added, for `make crossings` |
 | `doc/` | Datasheet, design review, design failures, noise by block, wake-up sweep, crossings, and the curves |
