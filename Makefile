@@ -28,11 +28,19 @@ build/layout/csa_core.gds build/layout/bias.gds build/layout/differentiator.gds 
 		$(CORE_SCHEMATICS) spice/bias.spice $(DIFFERENTIATOR_SCHEMATICS)
 	$(PYTHON_EXE) layout/csa_core.py --png
 
-extract: build/extracted/csa_core_merged.spice
+extract: build/extracted/csa_core_merged.spice build/extracted/differentiator_merged.spice build/extracted/bias_merged.spice
 
 build/extracted/csa_core_merged.spice: build/layout/csa_core.gds lizard_ohm/extraction.py $(CORE_SCHEMATICS)
 	signoff extract layout/extract.toml csa_core
 	python3 -m lizard_ohm.extraction build/extracted/csa_core.spice $@ csa_core $(CORE_SCHEMATICS)
+
+build/extracted/differentiator_merged.spice: build/layout/differentiator.gds lizard_ohm/extraction.py $(DIFFERENTIATOR_SCHEMATICS)
+	signoff extract layout/extract.toml differentiator
+	python3 -m lizard_ohm.extraction build/extracted/differentiator.spice $@ differentiator $(DIFFERENTIATOR_SCHEMATICS)
+
+build/extracted/bias_merged.spice: build/layout/bias.gds lizard_ohm/extraction.py spice/bias.spice
+	signoff extract layout/extract.toml bias
+	python3 -m lizard_ohm.extraction build/extracted/bias.spice $@ bias spice/bias.spice
 
 # the whole channel as one hard macro, its abstract and its extraction with the fingers merged, the fill
 # cells' floating poly folded away and the sequencer simulated from its cells
@@ -54,9 +62,7 @@ build/extracted/lizard_ohm_macro_merged.spice: build/layout/lizard_ohm_macro.gds
 # spice/channel.spice takes them
 WIRES := build/extracted/lizard_ohm_macro.spice spice/lizard_ohm_macro.spice xcore=build/extracted/csa_core.spice \
     xbias=build/extracted/bias.spice xdifferentiator=build/extracted/differentiator.spice
-wires: macro
-	signoff extract layout/macro_extract.toml bias
-	signoff extract layout/macro_extract.toml differentiator
+wires: macro extract
 	python3 -m lizard_ohm.wires $(WIRES)
 	python3 -m lizard_ohm.wires $(WIRES) --spice
 

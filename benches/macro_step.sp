@@ -1,5 +1,8 @@
 * Lizard-Ohm macro step: transimpedance of the whole macro from +-500 pA steps with 20 ns edges on 100 pA DC
-* The macro wakes from power-down through its own sequencer and settles for 100 us before the first step.
+* The macro wakes from power-down through its own sequencer; the first step comes 68 us after PD's release,
+* once READY has risen and OUT is valid, and the steps are 10 us apart, which the step post's windows (2 us
+* before an edge, 1 to 3 us after it) leave room for. This is shorter than the channel's step bench, whose
+* steps start 148 us after the release, because every microsecond of the whole macro is costly.
 .param idc=100p t_release=2u
 * tight tolerance, as in the channel's step bench; gear integration with a truncation-error factor of 1 for
 * the sequencer's cells, which switch at every clock edge here: under trap the cells alone stopped with
@@ -20,13 +23,13 @@ vlogic dvdd 0 pwl(0 0 {t_supply} {vdd})
 cready ready 0 10f
 
 ipore vcm in dc {idc}
-istep vcm in pwl(0 0 150u 0 150.02u 500p 170u 500p 170.02u 0 190u 0 190.02u -500p 210u -500p 210.02u 0)
+istep vcm in pwl(0 0 70u 0 70.02u 500p 80u 500p 80.02u 0 90u 0 90.02u -500p 100u -500p 100.02u 0)
 xmacro in out vcm ibias pd clk ready vdd 0 dvdd 0 lizard_ohm_macro
 
 .control
-tran 10n 230u 0 5n
+tran 10n 105u 0 5n
 set wr_singlescale
 wrdata step.txt v(out)
-echo "150.01e-6 500e-12 170.01e-6 -500e-12 190.01e-6 -500e-12 210.01e-6 500e-12" > edges.txt
+echo "70.01e-6 500e-12 80.01e-6 -500e-12 90.01e-6 -500e-12 100.01e-6 500e-12" > edges.txt
 .endc
 .end

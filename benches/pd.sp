@@ -2,8 +2,9 @@
 .param idc=100p t_release=1
 * tight tolerance, as in the wake bench. Gear integration, because the standard cells' transistors stop
 * with 'timestep too small' in the supply ramp under the default trapezoidal rule.
+* No KLU: with the drawn differentiator's extraction merged, the bench under KLU had not ended after ten
+* minutes at any corner, and under ngspice's own solver (Sparse) it ends in under two (doc/failures.rst).
 .option reltol=1e-4
-.option klu
 .option method=gear
 .include fixture.spice
 .include sequencer_cells.spice

@@ -338,7 +338,10 @@ The extracted differentiator in the channel's benches
 That first sign-off run with the drawn differentiator met every row that gave a figure but gave none for two.
 The loop_diff bench's operating point at ss_cold came from ngspice's transient fallback under KLU, as the drawn core's had in the ac bench; loop_diff now runs under Sparse, 92.9 deg at ss_cold in a scratch run.
 The model bench stopped at every corner on an empty target: it fits the model's differentiator noise to the transistors' noise of the devices whose path holds xdiff, and the leaf's extraction names its devices by the leaf alone (x0, x9), so nothing held xdiff and R_f's noise went to the rest.
-The noise breakdown now also takes the leaf's own devices as the OTA's, and its rppd segments (the kit's r1 inside each) as R_f's; the model bench then met its row at tt, 0.76 % (scratch run).
+The noise breakdown then took the leaf's unnamed devices as the OTA's and its rppd segments (the kit's r1 inside each) as R_f's, and the model bench met its row at tt, 0.76 % (scratch run); but that put the OTA's own degeneration and nulling resistors under R_f.
+The leaves' extractions are now merged as the core's is, so the OTA's transistors and resistors carry their schematic names and only R_f's serpentine segments, the dummy ends and the OTA's dummy transistors fall to those rules.
+That first run also took 142 CPU-minutes for the channel alone (37 minutes on four jobs beside the macro's runs), too much for CI beside the macro: signoff's own extraction of the leaves has one device a finger (98 transistors in the differentiator for 15 in its schematic, 110 in the bias for 26).
+With the leaves merged, the pd bench under KLU had not ended after ten minutes at any corner, as in the note above; under Sparse it ends in 85 s at tt (13.83 nA) and gives 212.28 nA at ff_hot (scratch run), and the pd bench now runs without KLU.
 
 The macro's step bench stops at a clock edge
 --------------------------------------------

@@ -5,8 +5,8 @@ several times slower to simulate than its schematic. Fingers that share their ga
 length and the pair of source and drain nets are one transistor with ng fingers; their widths and
 junction areas and perimeters add. Each merged transistor that matches exactly one transistor of the
 flattened schematic by its nets takes that transistor's path as its name (xservo.xsink_out_0), so a
-bench's device probes read the same device in both views. Capacitors, resistors and every other line
-pass unchanged.
+bench's device probes read the same device in both views. A resistor that alone matches one of the
+schematic's by its nets takes that one's name too. Capacitors and every other line pass unchanged.
 
 With --fold-floating, each floating conductor (a fill cell's poly, which signoff ties to ground through
 1e15 ohm) is removed and its capacitors are folded into the capacitances between its neighbours, which is
@@ -28,6 +28,7 @@ from pathlib import Path
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTORS = ("rppd", "rhigh")
 ADDED = ("w", "ad", "as", "pd", "ps")
 SMALLEST = 1e-18  # Magic writes no smaller capacitor
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -79,8 +80,9 @@ def read_subcircuits(paths):
     return subcircuits
 
 
-def flatten(subcircuits, top):
-    """The schematic's transistors below top: (path, nets as extracted, model, l), with Magic's net names."""
+def flatten(subcircuits, top, models=MOSFETS):
+    """The schematic's devices of the models below top: (path, nets as extracted, model, l), with Magic's net names
+    in lower case, as nets are compared."""
     found = []
 
     def walk(name, nets, prefix):
@@ -88,8 +90,9 @@ def flatten(subcircuits, top):
         mapping = dict(zip(ports, nets))
         for instance, connections, master, parameters in instances:
             local = [mapping.get(net, f"{prefix}{net}") for net in connections]
-            if master in MOSFETS:
-                found.append((f"{prefix.replace('_', '.') if prefix else ''}{instance}".lower(), local, master, parameters.get("l", "")))
+            if master in models:
+                found.append((f"{prefix.replace('_', '.') if prefix else ''}{instance}".lower(), [net.lower() for net in local],
+                              master, parameters.get("l", "")))
             elif master in subcircuits:
                 walk(master, local, f"{prefix}{instance.lower()}_")
 
@@ -109,6 +112,42 @@ def schematic_names(subcircuits, top):
             names[key] = path
             seen.add(key)
     return names
+
+
+def resistor_names(subcircuits, top):
+    """{(model, {end, end}, body): path} for the schematic's resistors whose nets no other shares."""
+    names, seen = {}, set()
+    for path, (first, second, body), model, _ in flatten(subcircuits, top, RESISTORS):
+        key = (model, frozenset((first, second)), body)
+        if key in seen:
+            names.pop(key, None)
+        else:
+            names[key] = path
+            seen.add(key)
+    return names
+
+
+def name_resistors(lines, names):
+    """Each extracted resistor whose nets match one of the schematic's alone takes that one's path as its name,
+    as a merged transistor does, numbered where the drawing splits it into parallel parts (xdiff.xr3_0 and
+    xdiff.xr3_1); a resistor drawn in series segments (R_f's serpentine) matches none."""
+    keys = []
+    for line in lines:
+        device = parse_device(line)
+        keys.append((device[2], frozenset(net.lower() for net in device[1][:2]), device[1][2].lower())
+                    if device and device[2] in RESISTORS and len(device[1]) == 3 else None)
+    result, count, used = [], 0, {}
+    for line, key in zip(lines, keys):
+        path = names.get(key) if key else None
+        if path:
+            label = f"X{path[1:] if path.startswith('x') else path}"
+            if keys.count(key) > 1:
+                used[key] = used.get(key, -1) + 1
+                label += f"_{used[key]}"
+            line = f"{label} {line.split(None, 1)[1]}"
+            count += 1
+        result.append(line)
+    return result, count
 
 
 def merge(lines, names=None):
@@ -140,7 +179,7 @@ def merge(lines, names=None):
         entry = merged[key]
         extra = " ".join(f"{name}={text}" for name, text in entry["rest"].items() if name not in ADDED + ("l", "ng"))
         geometry = " ".join(f"{item}={entry['values'][item]:.6g}" for item in ADDED)
-        path = (names or {}).get((key[0], key[1], key[2], key[3], value(entry["l"])))
+        path = (names or {}).get((key[0], key[1].lower(), key[2].lower(), frozenset(net.lower() for net in key[3]), value(entry["l"])))
         label = f"X{path[1:] if path.startswith('x') else path}" if path else f"Xm{index}"
         devices.append(f"{label} {' '.join(entry['nodes'])} {key[0]} {geometry} l={entry['l']} ng={entry['ng']} {extra}".rstrip() + "\n")
     ends = next((index for index, line in enumerate(others) if line.strip().lower().startswith(".ends")), None)
@@ -250,6 +289,10 @@ def main(argv):
         if arguments.fold_floating:
             lines, folded = fold_floating(lines)
         merged, count = merge(lines, schematic_names(subcircuits, top))
+        merged, resistors = name_resistors(merged, resistor_names(subcircuits, top))
+        labels = [line.split()[0].lower() for line in merged if line[:1] in "Xx"]
+        if len(labels) != len(set(labels)):
+            raise ExtractionError(f"two devices named {next(label for label in labels if labels.count(label) > 1)}")
         named = sum(1 for line in merged if line.startswith("X") and not line.startswith("Xm") and parse_device(line) and parse_device(line)[2] in MOSFETS)
         if arguments.gates:
             root = os.environ.get("PDK_ROOT")
@@ -260,7 +303,7 @@ def main(argv):
         print(f"Error: {error}", file=sys.stderr)
         return 1
     target.write_text(f"* {source.name} with its parallel fingers merged, generated by python3 -m lizard_ohm.extraction\n" + "".join(merged))
-    print(f"{target}: {count} transistors, {named} named as in the schematic"
+    print(f"{target}: {count} transistors, {named} named as in the schematic, {resistors} resistors named"
           + (f", {folded} floating conductors folded" if folded else "")
           + (f", {arguments.gates[0]} from {arguments.gates[1]}" if arguments.gates else ""))
     return 0

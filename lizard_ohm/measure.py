@@ -291,8 +291,8 @@ def device_noise_totals(path):
 
 def block_of(device, blocks):
     """The label of the first of blocks' keys that a device's path holds, or 'other'. A key of parts joined
-    by '+' needs all of them: an extracted leaf's devices are named by their leaf alone, and its resistors
-    by the kit's rppd (nr1) inside it."""
+    by '+' needs all of them: an extracted device that matches none of the schematic's is named by its leaf
+    alone, and a resistor by the kit's r1 inside it (nr1 in ngspice's noise names)."""
     parts = device.lower().replace("_", ".").split(".")
     return next((label for key, label in blocks.items() if all(part in parts for part in key.split("+"))), "other")
 

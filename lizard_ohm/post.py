@@ -17,7 +17,8 @@ REFERENCE_LABEL = "100khz"
 NOISE_BLOCKS = {"xota": "csa", "xservo": "servo", "xreset": "reset_switch", "xdiff": "differentiator",
                 "xrf": "feedback_resistor", "xbias": "bias", "rpore": "pore", "xmbias": "bias_leg",
                 "rvcm": "vcm_source", "rop": "operating_point_aid", "xcore": "drawn_core",
-                # the extracted differentiator: its rppd segments are R_f's, its transistors the OTA's
+                # the extracted differentiator's devices that match none of its schematic's: the rppd segments
+                # of R_f's serpentine and its dummy ends, and the OTA's dummy transistors
                 "xdifferentiator+nr1": "feedback_resistor", "xdifferentiator": "differentiator"}
 RANGE_LIMIT_V = 0.05        # CSAOUT off VCM by this much: the servo no longer holds the pore current
 WAKE_READ = (50e-6, 55e-6)   # read window after the release of PD

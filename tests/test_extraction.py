@@ -126,3 +126,15 @@ def test_gate_netlist_stands_in_for_an_instance(tmp_path):
     text = "".join(lines)
     assert ".subckt sg13g2_inv_1" in text and "sg13g2_buf_1" not in text
     assert text.index(".ends top") < text.index(".subckt gates_cells")
+
+
+def test_resistors_take_the_schematic_name_of_their_nets(tmp_path):
+    schematic = tmp_path / "leaf.spice"
+    schematic.write_text(".subckt leaf OUT INN VDD VSS\nxota INN VDD VSS ota\nxrf OUT INN VSS rppd w=0.5u l=393.8u b=0\n.ends leaf\n"
+                         ".subckt ota A VDD VSS\nXR3 VDD S3 VSS rppd w=1u l=15.4u b=0\nXM1 S3 A VSS VSS sg13_lv_nmos w=1u l=1u\n.ends ota\n")
+    subcircuits = extraction.read_subcircuits([schematic])
+    lines = ["X1 xota_s3 VDD VSS rppd l=15.4u w=0.5u b=0\n", "X2 VDD xota_s3 VSS rppd l=15.4u w=0.5u b=0\n",
+             "X3 OUT net_1 VSS rppd l=197u w=0.5u b=0\n", "X4 net_1 INN VSS rppd l=197u w=0.5u b=0\n", ".ends leaf\n"]
+    named, count = extraction.name_resistors(lines, extraction.resistor_names(subcircuits, "leaf"))
+    # R3 drawn as two parallel halves takes its name twice, numbered; R_f in two series segments takes none
+    assert [line.split()[0] for line in named[:4]] == ["Xota.xr3_0", "Xota.xr3_1", "X3", "X4"] and count == 2

@@ -50,7 +50,7 @@ Its command bench takes every parameter from runs of the blocks at the bench's c
 
 The drawn core (`csa_core`: the CSA, the servo, C_int and the reset switch) is drawn by `layout/csa_core.py` from the kit's PCells, with the input pair in common centroid and dummies, and is 208.9 µm by 162.1 µm (33,857 µm²).
 The same script draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel simulates all three leaves from their extractions.
-Its extraction (capacitance only) is merged finger by finger into multi-finger transistors named as in the schematic (`python3 -m lizard_ohm.extraction`), which simulates about fifteen times faster than Magic's one device a finger, and signoff matches that netlist against the schematic before it uses it.
+Each leaf's extraction (capacitance only) is merged finger by finger into multi-finger transistors named as in the schematic (`make extract`, `python3 -m lizard_ohm.extraction`), which simulates the core about fifteen times faster than Magic's one device a finger, and signoff matches that netlist against the schematic before it uses it; a resistor drawn as parallel parts takes its schematic name too, numbered, while R_f's serpentine segments keep Magic's names.
 
 ![Layout of csa_core](doc/csa_core.png)
 

@@ -143,7 +143,7 @@ From VSS, in nA/V:
 VDD reaches IN with under 1 nA/V up to 100 kHz and 1.9 to 7.3 nA/V at 1 MHz: the input pair's cascodes take their gates from filtered levels, so CSAOUT follows VDD at about −40 dB (before that change the figure was 72 nA/V at 100 kHz at tt).
 VSS is another matter: CSAOUT follows it at about 0 dB and 116 to 137 nA/V reach IN at 100 kHz, which the bench reads as a coupling of 180 to 230 fF into IN, of the size of the input pair's gate-bulk capacitance (the path has not been probed device by device).
 So 1 mV on the channel's VSS against VCM's ground reads as 0.1 to 0.14 nA at 100 kHz.
-A column of channels should give the core a ground of its own that carries no switching current, and keep the sequencer's logic on straps of its own.
+The macro keeps the sequencer's logic on straps and pins of its own (DVDD, DVSS) and runs the core's VSS line to its strap alone, so that no other block's current and none of the logic's flows in it; a tie for the core's substrate that carries no current at all is still open (`signoff/pending`).
 `make supply-step` runs a 10 mV step with 1 µs edges on the channel's VDD pin at tt, outside CI, and reads OUT against its own line before each edge over the 20 µs after it.
 At commit 86ba89c (drawn core extracted, differentiator and bias from their schematics) the largest error was 10.4 pA input-referred after the rise and 10.3 pA after the fall, and 1.5 pA was left 18 to 20 µs after each edge; before the cascodes' change the same step gave 1.15 nA.
 
