@@ -60,7 +60,7 @@ IN comes in on TopMetal2 at the left edge, where the pore's pad is, straight ove
 VSS and VDD are TopMetal1 straps over the whole height at the left edge and DVSS and DVDD the logic's own at the right, so that macros abut in a column and the logic's supply currents return on straps of their own; the core's VSS line runs to its strap alone, so that no other block's current, and none of the logic's, flows in the line that ties the core's substrate (that line still carries the core's own current; a tie that carries none is open in `signoff/pending`).
 The substrate joins VSS and DVSS, so the extraction and the macro's schematic (`spice/lizard_ohm_macro.spice`) join them too.
 The script also writes the macro's LEF abstract (size, every port on its metal, every metal layer obstructed).
-Its configuration, `signoff/macro.toml`, runs DRC and LVS on the whole macro with the sequencer's kit cells, checks the LEF, and reruns the step bench on the extracted macro at every corner as its one row, macro_function; that bench simulates the sequencer from its routed netlist on the kit's cells, with the flow's wire capacitances, in place of its extracted transistors.
+Its configuration, `signoff/macro.toml`, runs DRC and LVS on the whole macro with the sequencer's kit cells, checks the LEF, and runs a step bench on the extracted macro at every corner as its one row, macro_function (its own bench, `benches/macro_step.sp`: the channel's four ±500 pA steps, but 10 µs apart from 68 µs after PD's release, once READY has risen, where the channel's start at 148 µs), and a planted fault that swaps the core's RST and BOOST lines, which LVS must catch; that bench simulates the sequencer from its routed netlist on the kit's cells, with the flow's wire capacitances, in place of its extracted transistors.
 `make wires` subtracts each leaf's own extraction from the macro's, and `spice/channel.spice` takes what is left on the nets between the leaves as its wire capacitances: about 15 fF on IN, 32 fF on CSAOUT and 20 fF on OUT, of which 12.8 fF couples OUT to PD and 12.9 fF CSAOUT to VCM.
 
 ![Layout of the macro](doc/lizard_ohm_macro.png)
@@ -114,44 +114,45 @@ Hold PD high until the supply, the bias and the clock are valid.
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` at commit 6ed43cb. In the rows marked 'extracted core' the CSA, the servo, C_int and the reset switch are simulated from their extracted layout (capacitance only, fingers merged), and the differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status words say 'schematic' because those two blocks are not drawn. The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml.
+Figures from `signoff run signoff/lizard_ohm.toml` at commit 93e3719. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The step on the whole extracted macro is the row of signoff/macro.toml, outside this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.063 | MOhm | tt | 9.9448 | 10.063 | met on the schematic | extracted core |
-| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.13 | MOhm | ss_hot | 8.9995 | 11.13 | met on the schematic | extracted core |
-| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3889 | MHz | ss_hot | 1.3889 | 1.9904 | met on the schematic | extracted core |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0155 | pA | ss_hot | 3.545 | 4.0155 | met on the schematic | extracted core |
-| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.069 | MOhm | ss_hot | 9.0711 | 11.069 | met on the schematic | extracted core |
-| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7971 | kHz | ss_hot | 3.7971 | 5.0331 | met on the schematic | extracted core |
-| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.0846 | pA | ff_hot ileak=-1n | 0.25168 | 3.0846 | met on the schematic | extracted core |
-| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 8.2897 | pA | tt ileak=1n sample 3 | 0.41589 | 8.2897 | met on the schematic | extracted core |
-| Supply current in power-down | at most 500 | 212.42 | nA | ff_hot | 6.7899 | 212.42 | met on the schematic | extracted core, logic as cells |
-| Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met on the schematic | extracted core |
-| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.92 | 36.982 | met on the schematic | extracted core |
-| Servo standing current under mismatch | at most 50 | 24.201 | pA | tt sample 17 | 10.046 | 24.201 | met on the schematic | extracted core |
-| Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met on the schematic | extracted core |
-| CSA loop phase margin, reset open and closed | at least 50 | 65.566 | deg | ff_hot rst=1 | 65.566 | 68.154 | met on the schematic | extracted core |
-| Differentiator loop phase margin | at least 50 | 91.212 | deg | ss_hot | 91.212 | 94.662 | met on the schematic | extracted core |
-| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.923 | deg | ff_hot boost=1 idc=100p | 50.923 | 78.2 | met on the schematic | extracted core |
-| Untrimmed input-node offset, error in the pore bias | no limit | 0.44975 | mV | tt, sigma of 20 samples | 0.44975 | 0.44975 | measured on the schematic (stretch) | extracted core |
-| Model -3 dB bandwidth against the transistors | at most 10 | 0.93645 | % | ff_hot | 0.011521 | 0.93645 | met on the schematic | model and extracted core |
+| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.141 | MOhm | tt | 10.022 | 10.141 | met | extracted leaves |
+| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.205 | MOhm | ss_hot | 9.0741 | 11.205 | met | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | met | extracted leaves |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | met | extracted leaves |
+| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.145 | MOhm | ss_hot | 9.1456 | 11.145 | met | extracted leaves |
+| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7963 | kHz | ss_hot | 3.7963 | 5.0313 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1997 | pA | ff_hot ileak=-1n | 0.18727 | 3.1997 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9088 | pA | tt ileak=1n sample 7 | 0.75697 | 5.9088 | met | extracted leaves |
+| Supply current in power-down | at most 500 | 212.28 | nA | ff_hot | 7.0862 | 212.28 | met on the schematic | extracted leaves, logic as cells |
+| Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met | extracted leaves |
+| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.92 | 36.982 | met | extracted leaves |
+| Servo standing current under mismatch | at most 50 | 30 | pA | tt sample 19 | 11.327 | 30 | met | extracted leaves |
+| Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met | extracted leaves |
+| CSA loop phase margin, reset open and closed | at least 50 | 66.177 | deg | ff_hot rst=1 | 66.177 | 68.739 | met | extracted leaves |
+| Differentiator loop phase margin | at least 50 | 90.4 | deg | ss_hot | 90.4 | 93.848 | met | extracted leaves |
+| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.903 | deg | ff_hot boost=1 idc=100p | 50.903 | 78.218 | met | extracted leaves |
+| Untrimmed input-node offset, error in the pore bias | no limit | 0.56206 | mV | tt, sigma of 20 samples | 0.56206 | 0.56206 | measured (stretch) | extracted leaves |
+| Model -3 dB bandwidth against the transistors | at most 10 | 1.5471 | % | ff_hot | 0.61825 | 1.5471 | met | model and extracted leaves |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 4.5784 | ns | tt | 4.5784 | 4.5784 | met | routed layout |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1309 | ns | tt | 0.1309 | 0.1309 | met | routed layout |
 | Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0155 | pA | ss_hot | 3.545 | 4.0155 | missed on the schematic (stretch) | extracted core |
-| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3889 | MHz | ss_hot | 1.3889 | 1.9904 | missed on the schematic (stretch) | extracted core |
-| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.096 | pA | ss_cold ileak=-1n | 0.4727 | 3.096 | met on the schematic | extracted core, the project's own row |
-| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.75425 | nA/V | ff_hot | 0.24986 | 0.75425 | met on the schematic | extracted core, the project's own row |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | missed (stretch) | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | missed (stretch) | extracted leaves |
+| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1997 | pA | ff_hot ileak=-1n | 0.39679 | 3.1997 | met | extracted leaves, the project's own row |
+| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.7999 | nA/V | ff_hot | 0.28948 | 0.7999 | met | extracted leaves, the project's own row |
 <!-- end of results -->
 
 The rows still open are listed with their reasons in `signoff/pending`.
-Every row is met at every corner with the drawn core and the bias extracted, and the three planted faults of the channel and those of the drawn core and the differentiator are caught.
-The wake-up is read at the latest phase of PD's release; its worst figures, 3.08 pA (ff_hot) and 8.29 pA under mismatch (tt, sample 3), are under the 10 pA that the design allows itself, half the row's limit; the mismatch figure was 5.18 pA before the bias was simulated from its extraction, which changes the draws.
+Every row is met at every corner with the core, the differentiator and the bias simulated from their extractions and the wires from the macro's, and the three planted faults of the channel and those of the drawn core, the differentiator and the macro are caught; signoff's status words no longer say 'schematic' except in the pd row, whose sequencer cells are the kit's netlists.
+The wake-up is read at the latest phase of PD's release; its worst figures, 3.20 pA (ff_hot) and 5.91 pA under mismatch (tt, +1 nA, sample 7), are under the 10 pA that the design allows itself, half the row's limit; under mismatch it read 8.29 pA at commit 6ed43cb, with the differentiator from its schematic, and the samples are now drawn on the extracted and merged leaves, a different netlist.
 The power-down current is 212 nA at ff_hot, under half its limit, with the sequencer's seven flip-flops leaking most of the logic's 97 nA, and the servo loop's margin with BOOST high is 50.9° at ff_hot with 100 pA, 0.9° over its row.
-The input-referred gain from the channel's VDD pin is at most 0.75 nA/V at 100 kHz; from its VSS pin it is 116 to 137 nA/V, which no row judges yet (`doc/datasheet.md`, Supply rejection). A 10 mV step with 1 µs edges on the VDD pin reads 10.4 pA at tt (`make supply-step` at commit 86ba89c, outside CI).
+The step on the whole extracted macro, the one row of `signoff/macro.toml`, is given with CI's run below.
+The input-referred gain from the channel's VDD pin is at most 0.80 nA/V at 100 kHz; from its VSS pin it was 116 to 137 nA/V at commit 86ba89c, which no row judges yet (`doc/datasheet.md`, Supply rejection). A 10 mV step with 1 µs edges on the VDD pin reads 10.4 pA at tt (`make supply-step` at commit 86ba89c, outside CI).
 The servo's and the CSA's loop benches add a 1 pS shunt from every node to ground at ±3 nA and with RST high, where the drawn core's operating point did not converge without it under KLU; the servo loop bench has run without KLU since, and its shunt was kept as it was chosen (`doc/failures.rst`).
 
 The noise by block is in `doc/noise.rst`, the wake-up over the leakage range and the phase of PD's release in `doc/wake_sweep.rst`, and each block's shortest bench at the crossings of the specification's ranges in `doc/crossings.rst`.
@@ -167,7 +168,7 @@ python3 -m pip install -r requirements.txt && make tt     # the sequencer and it
 make test                                                   # the measurement tests
 ```
 
-`make all` builds the sequencer, takes it through the flow (`make flow`), draws the core, the bias and the differentiator (`make layout`), merges the core's extraction (`make extract`), draws the macro with its LEF and merges its extraction (`make macro`) and compiles the model (`make model`); `make signoff` then runs every bench of the channel at every corner, as CI does with `.ci/run` for every configuration in `signoff/`.
+`make all` builds the sequencer, takes it through the flow (`make flow`), draws the core, the bias and the differentiator (`make layout`), merges the three leaves' extractions (`make extract`), draws the macro with its LEF and merges its extraction (`make macro`) and compiles the model (`make model`); `make signoff` then runs every bench of the channel at every corner, as CI does with `.ci/run` for every configuration in `signoff/`, all five at once.
 `make wires` prints the wire capacitances between the leaves from the macro's extraction, in the form that `spice/channel.spice` takes them.
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep`, `make supply-step` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.

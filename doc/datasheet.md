@@ -50,37 +50,37 @@ The figure below is the wake bench at tt from the sign-off run of commit 86ba89c
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` at commit 6ed43cb. In the rows marked 'extracted core' the CSA, the servo, C_int and the reset switch are simulated from their extracted layout (capacitance only, fingers merged), and the differentiator and the bias from their schematics with junction areas and estimated wire loads; signoff's status words say 'schematic' because those two blocks are not drawn. The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml.
+Figures from `signoff run signoff/lizard_ohm.toml` at commit 93e3719. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The step on the whole extracted macro is the row of signoff/macro.toml, outside this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.063 | MOhm | tt | 9.9448 | 10.063 | met on the schematic | extracted core |
-| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.13 | MOhm | ss_hot | 8.9995 | 11.13 | met on the schematic | extracted core |
-| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3889 | MHz | ss_hot | 1.3889 | 1.9904 | met on the schematic | extracted core |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0155 | pA | ss_hot | 3.545 | 4.0155 | met on the schematic | extracted core |
-| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.069 | MOhm | ss_hot | 9.0711 | 11.069 | met on the schematic | extracted core |
-| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7971 | kHz | ss_hot | 3.7971 | 5.0331 | met on the schematic | extracted core |
-| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.0846 | pA | ff_hot ileak=-1n | 0.25168 | 3.0846 | met on the schematic | extracted core |
-| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 8.2897 | pA | tt ileak=1n sample 3 | 0.41589 | 8.2897 | met on the schematic | extracted core |
-| Supply current in power-down | at most 500 | 212.42 | nA | ff_hot | 6.7899 | 212.42 | met on the schematic | extracted core, logic as cells |
-| Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met on the schematic | extracted core |
-| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.92 | 36.982 | met on the schematic | extracted core |
-| Servo standing current under mismatch | at most 50 | 24.201 | pA | tt sample 17 | 10.046 | 24.201 | met on the schematic | extracted core |
-| Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met on the schematic | extracted core |
-| CSA loop phase margin, reset open and closed | at least 50 | 65.566 | deg | ff_hot rst=1 | 65.566 | 68.154 | met on the schematic | extracted core |
-| Differentiator loop phase margin | at least 50 | 91.212 | deg | ss_hot | 91.212 | 94.662 | met on the schematic | extracted core |
-| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.923 | deg | ff_hot boost=1 idc=100p | 50.923 | 78.2 | met on the schematic | extracted core |
-| Untrimmed input-node offset, error in the pore bias | no limit | 0.44975 | mV | tt, sigma of 20 samples | 0.44975 | 0.44975 | measured on the schematic (stretch) | extracted core |
-| Model -3 dB bandwidth against the transistors | at most 10 | 0.93645 | % | ff_hot | 0.011521 | 0.93645 | met on the schematic | model and extracted core |
+| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.141 | MOhm | tt | 10.022 | 10.141 | met | extracted leaves |
+| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.205 | MOhm | ss_hot | 9.0741 | 11.205 | met | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | met | extracted leaves |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | met | extracted leaves |
+| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.145 | MOhm | ss_hot | 9.1456 | 11.145 | met | extracted leaves |
+| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7963 | kHz | ss_hot | 3.7963 | 5.0313 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1997 | pA | ff_hot ileak=-1n | 0.18727 | 3.1997 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9088 | pA | tt ileak=1n sample 7 | 0.75697 | 5.9088 | met | extracted leaves |
+| Supply current in power-down | at most 500 | 212.28 | nA | ff_hot | 7.0862 | 212.28 | met on the schematic | extracted leaves, logic as cells |
+| Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met | extracted leaves |
+| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.92 | 36.982 | met | extracted leaves |
+| Servo standing current under mismatch | at most 50 | 30 | pA | tt sample 19 | 11.327 | 30 | met | extracted leaves |
+| Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met | extracted leaves |
+| CSA loop phase margin, reset open and closed | at least 50 | 66.177 | deg | ff_hot rst=1 | 66.177 | 68.739 | met | extracted leaves |
+| Differentiator loop phase margin | at least 50 | 90.4 | deg | ss_hot | 90.4 | 93.848 | met | extracted leaves |
+| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.903 | deg | ff_hot boost=1 idc=100p | 50.903 | 78.218 | met | extracted leaves |
+| Untrimmed input-node offset, error in the pore bias | no limit | 0.56206 | mV | tt, sigma of 20 samples | 0.56206 | 0.56206 | measured (stretch) | extracted leaves |
+| Model -3 dB bandwidth against the transistors | at most 10 | 1.5471 | % | ff_hot | 0.61825 | 1.5471 | met | model and extracted leaves |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 4.5784 | ns | tt | 4.5784 | 4.5784 | met | routed layout |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1309 | ns | tt | 0.1309 | 0.1309 | met | routed layout |
 | Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0155 | pA | ss_hot | 3.545 | 4.0155 | missed on the schematic (stretch) | extracted core |
-| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3889 | MHz | ss_hot | 1.3889 | 1.9904 | missed on the schematic (stretch) | extracted core |
-| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.096 | pA | ss_cold ileak=-1n | 0.4727 | 3.096 | met on the schematic | extracted core, the project's own row |
-| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.75425 | nA/V | ff_hot | 0.24986 | 0.75425 | met on the schematic | extracted core, the project's own row |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | missed (stretch) | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | missed (stretch) | extracted leaves |
+| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1997 | pA | ff_hot ileak=-1n | 0.39679 | 3.1997 | met | extracted leaves, the project's own row |
+| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.7999 | nA/V | ff_hot | 0.28948 | 0.7999 | met | extracted leaves, the project's own row |
 <!-- end of results -->
 
 The drawn core's own row, the CSA's phase margin on csa_core alone from its extraction, is judged in a configuration of its own, which also requires its DRC and LVS to be clean; it read 65.61° at worst (ff_hot, RST high) in `signoff run signoff/csa_core.toml` at commit 86ba89c, which ended in SIGNOFF PASS.
@@ -204,7 +204,7 @@ The drawn core (the CSA, the servo, C_int and the reset switch) is 208.9 µm by 
 ![Layout of csa_core](csa_core.png)
 
 The channel is one hard macro, `lizard_ohm_macro`, 229.4 µm by 304.0 µm (69,730 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
-Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and reruns the step on the extracted macro at every corner.
+Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and runs the four ±500 pA steps on the extracted macro at every corner, 10 µs apart from 68 µs after PD's release.
 
 | Pins | Edge | Layer |
 |---|---|---|
