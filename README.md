@@ -151,7 +151,7 @@ The rows still open are listed with their reasons in `signoff/pending`.
 Every row is met at every corner with the core, the differentiator and the bias simulated from their extractions and the wires from the macro's, and the three planted faults of the channel and those of the drawn core, the differentiator and the macro are caught; signoff's status words no longer say 'schematic' except in the pd row, whose sequencer cells are the kit's netlists.
 The wake-up is read at the latest phase of PD's release; its worst figures, 3.20 pA (ff_hot) and 5.91 pA under mismatch (tt, +1 nA, sample 7), are under the 10 pA that the design allows itself, half the row's limit; under mismatch it read 8.29 pA at commit 6ed43cb, with the differentiator from its schematic, and the samples are now drawn on the extracted and merged leaves, a different netlist.
 The power-down current is 212 nA at ff_hot, under half its limit, with the sequencer's seven flip-flops leaking most of the logic's 97 nA, and the servo loop's margin with BOOST high is 50.9° at ff_hot with 100 pA, 0.9° over its row.
-The step on the whole extracted macro, the one row of `signoff/macro.toml`, is given with CI's run below.
+The step on the whole extracted macro, the one row of `signoff/macro.toml` (macro_function, 7.5 to 12.5 MΩ), read 9.04 to 11.31 MΩ over the corners and the four steps, 11.31 MΩ at worst at ss_hot, in CI's run at commit 80ec830 below.
 The input-referred gain from the channel's VDD pin is at most 0.80 nA/V at 100 kHz; from its VSS pin it was 116 to 137 nA/V at commit 86ba89c, which no row judges yet (`doc/datasheet.md`, Supply rejection). A 10 mV step with 1 µs edges on the VDD pin reads 10.4 pA at tt (`make supply-step` at commit 86ba89c, outside CI).
 The servo's and the CSA's loop benches add a 1 pS shunt from every node to ground at ±3 nA and with RST high, where the drawn core's operating point did not converge without it under KLU; the servo loop bench has run without KLU since, and its shunt was kept as it was chosen (`doc/failures.rst`).
 
@@ -173,7 +173,7 @@ make test                                                   # the measurement te
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep`, `make supply-step` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
-`.ci/run` on a clean clone with an empty HOME at commit 756f933, with both configurations, took 884 s of wall time on 8 cores and 88.4 minutes of CPU time, while other runs shared the machine, and ended in SIGNOFF PASS for csa_core and for the channel, with the figures of the table above and all four planted faults caught.
+`.ci/run` on a clean clone with an empty HOME at commit 80ec830, with all five configurations at once, took 1189 s of wall time on 8 cores and 138.3 minutes of CPU time, and ended in SIGNOFF PASS for bias, csa_core, differentiator, the channel and the macro, with every planted fault caught.
 
 ## Layout of the repository
 

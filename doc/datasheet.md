@@ -205,6 +205,7 @@ The drawn core (the CSA, the servo, C_int and the reset switch) is 208.9 µm by 
 
 The channel is one hard macro, `lizard_ohm_macro`, 229.4 µm by 304.0 µm (69,730 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
 Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and runs the four ±500 pA steps on the extracted macro at every corner, 10 µs apart from 68 µs after PD's release.
+In CI's run at commit 80ec830 the macro's transimpedance read 9.04 to 11.31 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.31 MΩ at worst at ss_hot, from the extracted macro.
 
 | Pins | Edge | Layer |
 |---|---|---|
