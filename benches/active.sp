@@ -11,7 +11,8 @@ ipore vcm in dc {idc}
 xchannel vdd 0 in out vcm ibias pdin rst boost channel
 
 .control
-tran 10n 70u
+* a step limit of 50 ns, as in the wake bench
+tran 10n 70u 0 50n
 let supply = -(i(vdd) + i(vdd_leg)) * v(vdd) * 1e3
 meas tran power_mw avg supply from=60u to=70u
 .endc

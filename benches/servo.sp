@@ -1,4 +1,4 @@
-* Lizard-Ohm servo: standing current, range and the output devices' own current at V_GS = 0
+* Lizard-Ohm servo: standing current and range (the output devices' own current at V_GS = 0 is printed by the pd bench)
 .param idc=0
 * No KLU: with it the drawn core's operating point at the fs crossing failed every stepping, with or
 * without a 1 pS shunt; ngspice's own solver (Sparse) finds it at every corner and crossing, about three times slower.
@@ -10,7 +10,7 @@
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc}
-vpd pd_source 0 dc 0 pwl(0 0 1u 0 1.002u {vdd})
+vpd pd_source 0 dc 0
 rpd pd_source pdin 1k
 vrst rst 0 0
 vboost boost 0 0
@@ -47,15 +47,5 @@ let sinking = v(xchannel.csaout) - v(vcm)
 set wr_singlescale
 wrdata range_source.txt dc1.sourcing
 wrdata range_sink.txt dc2.sinking
-
-* floor: in power-down the mirror gates sit on their rails, so each stack has V_GS = 0. The chip is
-* powered down in a transient from the awake operating point, because the operating point in
-* power-down itself is ill-conditioned at ss_cold; PD rises at 1 us and the currents are read at 20 us.
-save @n.xchannel.xsplit.xcore.xservo.xsink_out_0.nsg13_lv_nmos[ids] @n.xchannel.xsplit.xcore.xservo.xsource_out_0.nsg13_lv_pmos[ids]
-tran 100n 20u
-let last = length(time) - 1
-let sink_floor_pa = abs(@n.xchannel.xsplit.xcore.xservo.xsink_out_0.nsg13_lv_nmos[ids][last]) * 1e12
-let source_floor_pa = abs(@n.xchannel.xsplit.xcore.xservo.xsource_out_0.nsg13_lv_pmos[ids][last]) * 1e12
-print sink_floor_pa source_floor_pa
 .endc
 .end

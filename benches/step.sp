@@ -13,7 +13,9 @@ istep vcm in pwl(0 0 150u 0 150.02u 500p 170u 500p 170.02u 0 190u 0 190.02u -500
 xchannel vdd 0 in out vcm ibias pdin rst boost channel
 
 .control
-tran 10n 230u
+* a step limit of 50 ns, as in the wake bench: each step's size read the same to 0.0002 MOhm as under 10 ns
+* at tt, in half the time (doc/failures.rst, "CI's time")
+tran 10n 230u 0 50n
 set wr_singlescale
 wrdata step.txt v(out)
 echo "150.01e-6 500e-12 170.01e-6 -500e-12 190.01e-6 -500e-12 210.01e-6 500e-12" > edges.txt

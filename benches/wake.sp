@@ -13,7 +13,9 @@ ipore vcm in dc {ileak}
 xchannel vdd 0 in out vcm ibias pdin rst boost channel
 
 .control
-tran 10n 66u
+* a step limit of 50 ns: under the 10 ns that a bare 'tran 10n' sets, the run took 114 s at tt in place of
+* 71 s, and the error read the same to 0.002 pA at tt, ss_cold and ff_hot (doc/failures.rst, "CI's time")
+tran 10n 66u 0 50n
 set wr_singlescale
 wrdata wake.txt v(out) v(xchannel.xsplit.xdifferentiator.inn)
 let half_supply = v(vdd)[length(v(vdd)) - 1] / 2

@@ -67,7 +67,7 @@ First reading
      - Long output devices pass 0.6 to 1.2 nA at V_GS = 0 at ff_hot.
      - high
      - The output devices are high-threshold stacks of minimum-length units.
-     - servo bench prints the floor in power-down; servo_standing at every corner
+     - pd bench prints the floor at the end of its power-down run; servo_standing at every corner
    * - DR-11
      - A 1000:1 mirror of matched units puts its pole at balance near 10 kHz, under the boosted crossing.
      - high

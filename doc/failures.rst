@@ -100,7 +100,7 @@ Power-down operating point at ss_cold
 
 With the new servo the transient benches stopped at ss_cold with every node voltage not a number: the operating point of the channel in power-down, where most nodes hang on leakage, did not converge, and its transient fallback failed too.
 The transients now ramp the supplies, VCM and the bias reference from zero in their first microsecond with PD held high, so each run starts from the power-down state that the chip reaches itself.
-The servo bench reads the output stacks' floor in a transient that powers the awake channel down, for the same reason.
+The servo bench read the output stacks' floor in a transient that powered the awake channel down, for the same reason; the pd bench, which starts in power-down, reads it since ("CI's time" below).
 
 C_s parked too slowly
 ---------------------
@@ -352,3 +352,10 @@ The node that ngspice named was each time the first node of the deck, VCM in the
 The cells alone stopped the same way at ss_cold under trap integration, with or without KLU, at reltol 1e-3 and with a looser abstol, and passed under gear; the whole macro under trap passed at ss_cold but stopped at ss_hot and ff_hot with the 5 ns step limit and at tt and ff_hot without it, and under gear it stopped at ss_cold only (at 9.5 us without the step limit).
 Under gear with the truncation-error factor trtol at 1 in place of 7 the macro's step passed at ss_cold (10.92 to 11.10 MOhm over the four steps, scratch run), as did a 10 TOhm shunt on every node, which was not kept since it changes the circuit; the bench now sets trtol = 1.
 
+
+Two drawings at once remove each other's PCell module
+-----------------------------------------------------
+
+In CI's run at commit 074af66 the planted fault feedback_capacitor_decade gave no catch: its build stopped in ``layout/csa_core.py`` with 'No such file or directory: /tmp/bondpad_code_pre.py' while importing the kit's PCell library.
+signoff builds the faults side by side, and both feedback faults redraw the leaves; the kit's library writes a preprocessed module under a fixed name in the temporary folder and removes it once imported, so the second import removed a file that the first was about to remove.
+The script now imports the library with a temporary folder of its own and removes it after (eight imports at once passed, but so did eight without the change: the window is narrow and the test does not show the race).

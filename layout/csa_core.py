@@ -3,7 +3,9 @@
 import argparse
 import math
 import os
+import shutil
 import sys
+import tempfile
 import types
 from collections import Counter
 
@@ -11,7 +13,16 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's PCell library writes a preprocessed module to a fixed name in the temporary folder and removes it
+# when imported; two drawings at once (make -j, or signoff's fault builds side by side) remove each other's
+# file, so each run imports it with a temporary folder of its own (doc/failures.rst).
+tempfile.tempdir = tempfile.mkdtemp(prefix="lizard_ohm_pycell_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout")

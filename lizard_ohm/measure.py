@@ -203,10 +203,16 @@ def window_mean(time, signal, t_from, t_to):
     return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (t_to - t_from))
 
 
+STEP_FIT_POINTS = 1001    # the even grid that each line fit is made on
+
+
 def step_size(time, signal, t_edge, before=(-2e-6, -0.2e-6), after=(1e-6, 3e-6)):
     """Size of a step at t_edge, with straight lines fitted before and after and both taken to the edge.
 
-    The fits remove the servo's slow droop, which would otherwise read as part of the step.
+    The fits remove the servo's slow droop, which would otherwise read as part of the step. Each fit is made on
+    an even grid, interpolated from the simulator's own points, so that it weighs every moment of its window
+    alike: fitted on the raw points, the clusters that the simulator puts at clock edges weigh more as its time
+    step grows, and the size then depends on the step limit.
     """
     time = _rising(time, "time")
     signal = np.asarray(signal, dtype=float)
@@ -215,7 +221,8 @@ def step_size(time, signal, t_edge, before=(-2e-6, -0.2e-6), after=(1e-6, 3e-6))
         inside = (time >= t_edge + low) & (time <= t_edge + high)
         if inside.sum() < 3:
             raise MeasureError(f"fewer than three points between {t_edge + low:g} and {t_edge + high:g} s")
-        slope, offset = np.polyfit(time[inside] - t_edge, signal[inside], 1)
+        grid = np.linspace(low, high, STEP_FIT_POINTS)
+        slope, offset = np.polyfit(grid, np.interp(t_edge + grid, time, signal), 1)
         values.append(offset)
     return values[1] - values[0]
 

@@ -184,6 +184,20 @@ def test_step_size_removes_droop_and_keeps_sign():
         assert measure.step_size(time, signal, 20e-6) == pytest.approx(size, rel=0.002)
 
 
+def test_step_size_does_not_depend_on_where_the_points_cluster():
+    # a line with a 1 us clock ripple, sampled evenly or with the points crowded at the ripple's peaks
+    even = np.linspace(0, 40e-6, 8001)
+    at_peaks = (np.arange(0, 40) * 1e-6)[:, None] + np.linspace(0, 20e-9, 40)[None, :]
+    crowded = np.unique(np.concatenate((np.linspace(0, 40e-6, 801), at_peaks.ravel())))
+
+    def signal(time):
+        ripple = np.where((time % 1e-6) < 20e-9, 1e-3, 0.0)
+        return 0.6 + np.where(time >= 20.5e-6, 5e-3, 0.0) + ripple
+
+    reference = measure.step_size(even, signal(even), 20.5e-6)
+    assert measure.step_size(crowded, signal(crowded), 20.5e-6) == pytest.approx(reference, rel=0.01)
+
+
 def test_window_mean_of_a_ramp_is_its_midpoint():
     time = np.linspace(0, 10e-6, 37)
     assert measure.window_mean(time, 3 + 2e5 * time, 2.5e-6, 7.5e-6) == pytest.approx(3 + 2e5 * 5e-6)
