@@ -263,6 +263,8 @@ def channel_deck(header, netlist, title, control, boost=False, klu=False, source
         f".param idc={IDC:g}",
         ".option klu" if klu else "* no KLU: it breaks .noise, and with it the operating point at ss_cold fell back to a transient",
         ".option gmin=1e-13",
+        "* noopiter, as in the channel's benches: the direct Newton solve fails and gmin stepping finds the point",
+        ".option noopiter",
         f".include {ROOT}/benches/fixture.spice",
         f".include {ROOT}/benches/supplies.spice",
         source,
