@@ -27,7 +27,10 @@ istep vcm in pwl(0 0 70u 0 70.02u 500p 80u 500p 80.02u 0 90u 0 90.02u -500p 100u
 xmacro in out vcm ibias pd clk ready vdd 0 dvdd 0 lizard_ohm_macro
 
 .control
-tran 10n 105u 0 5n
+* a step limit of 10 ns: under it the run passed at every corner, each step's size within 0.01 % of its size
+* under 5 ns, and at tt it took 70 % of the time; at 20 ns it stopped at ss_cold 18.5 us into the run
+* (doc/failures.rst, "CI's time")
+tran 10n 105u 0 10n
 set wr_singlescale
 wrdata step.txt v(out)
 echo "70.01e-6 500e-12 80.01e-6 -500e-12 90.01e-6 -500e-12 100.01e-6 500e-12" > edges.txt

@@ -119,7 +119,7 @@ The servo bench's range prints 4.2 nA where the servo holds to the end of its sw
      - 0.69
 
 Every figure meets its row, and the supply gain from VDD stays under the project's 2 nA/V.
-The servo bench's operating point at fs, which had not converged under KLU, converges with ngspice's own solver.
+The servo bench's operating point at fs, which had not converged under KLU, converges with ngspice's own solver; since the benches skip ngspice's direct Newton attempt (noopiter), the servo bench runs under KLU again, and scratch runs of it at each of the six crossings converged and gave standing currents of 14.97 to 36.99 pA and a range of 4.2 nA (``doc/failures.rst``, "CI's time"); the table keeps the run at commit 86ba89c.
 The wake bench at ss_bcs_passives and -1 nA first gave no figure, because ngspice had written one time point four times over at a clock edge and the post refused the time axis; the post now drops a row equal to the one before it, and a rerun of that case (``signoff sim crossings/lizard_ohm.toml wake --corner ss_bcs_passives --at ileak=-1n``, which repeated the same point) read by the mended post gives the figure in the table (0.93 pA, and 1.16 pA from READY's rise).
 The wake-up error is largest at ss_cold_high (3.3 pA at -1 nA) and ff_wcs_passives (3.3 pA at +1 nA), close to the 3.1 pA of the sign-off corners, and under the 10 pA that the design allows itself.
 The power-down current is largest at ff_wcs_passives (456 nA), as at ff_hot.

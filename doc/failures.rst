@@ -359,3 +359,20 @@ Two drawings at once remove each other's PCell module
 In CI's run at commit 074af66 the planted fault feedback_capacitor_decade gave no catch: its build stopped in ``layout/csa_core.py`` with 'No such file or directory: /tmp/bondpad_code_pre.py' while importing the kit's PCell library.
 signoff builds the faults side by side, and both feedback faults redraw the leaves; the kit's library writes a preprocessed module under a fixed name in the temporary folder and removes it once imported, so the second import removed a file that the first was about to remove.
 The script now imports the library with a temporary folder of its own and removes it after (eight imports at once passed, but so did eight without the change: the window is narrow and the test does not show the race).
+
+CI's time
+---------
+
+On the machine of this sign-off, CI's run at commit 074af66, the same code as the run of 1189 s and 138.3 CPU-minutes at commit 80ec830 on an earlier machine, took 2234 s of wall time and 263.3 CPU-minutes, over both of CI's bounds (30 minutes and 150 CPU-minutes).
+Scratch runs gave the reasons: the macro's step took 759 s at tt (one of its four runs), a wake run 114 s at tt (one of 24), and a servo run 140 s at tt sample 3 (one of 24), of which 29 s went to the operating point and 37 s to a transient that read only the output stacks' floor.
+What was changed, each against the bench's figures as they were:
+
+- The transient benches (wake, step, active, pd) ran under the 10 ns step limit that a bare ``tran 10n`` sets; under 50 ns the wake bench took 71 s in place of 114 s at tt and its error read the same to 0.002 pA at tt, ss_cold and ff_hot and at the worst mismatch sample; the step bench took 167 s in place of 314 s, the pd bench 81 s in place of 131 s (212.24 against 212.28 nA at ff_hot), and active power read the same. 100 ns saved nothing more: the clock's edges then set the step.
+- The step sizes of the step and wake benches came from line fits on the simulator's own points, which crowd at clock edges, so that the size moved with the step limit (BOOST's step at tt from -3.38 to -5.70 pA); each fit is now made on an even grid interpolated from those points, and the sizes under 10 and 50 ns then agree to 0.0002 MOhm (0.2 pA for BOOST's step), with a test in ``tests/test_measure.py``.
+- The servo bench's floor transient moved to the pd bench, which starts in power-down: 16.48 and 16.89 pA at ff_hot.
+- ngspice's direct Newton attempt fails on the drawn channel from its default start before gmin stepping finds the operating point; with ``noopiter`` the servo bench's operating point took 6.7 s in place of 23.5 s and landed on the same point (CSAOUT to 1e-8 V, the standing current to 0.0003 %). The operating-point benches and the model's channel decks skip the attempt, and in CI's next run every figure of the channel's table matched the run before to 6e-5 (commit 6319f2a against 892b84c).
+- With that, the servo bench runs under KLU again: at the four corners and the six crossings it converged and read the same standing currents and ranges, at about two thirds of the time. The servo loop bench under KLU lost its operating point at ss_cold and 3 nA to the transient fallback, and stays under ngspice's own solver.
+- The macro's step bench under a 10 ns step limit in place of 5 ns passed at every corner and read each step's size within 0.01 %, and at tt took 535 s in place of 759 s; under 20 ns it stopped at ss_cold 18.5 us into the run ('timestep too small').
+
+Tried and dropped: the channel's step bench with its steps 10 us apart from 70 us (as the macro's) read the fourth step 2 % higher than with steps 20 us apart, so the bench keeps its timeline; the servo's range swept in 200 pA steps saved a fifth of the sweep and read 4.011 in place of 4.032 nA at ss_cold; a sweep in 500 pA steps to 3 nA and 100 pA beyond took twice as long at ss_cold.
+CI's runs: 1964 s and 227.9 CPU-minutes at commit 892b84c (step limits, fits and floor), 1419 s and 174.2 CPU-minutes at commit 6319f2a (noopiter), both ending in SIGNOFF PASS for all five configurations.
