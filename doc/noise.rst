@@ -3,7 +3,7 @@ Noise by block
 
 The noise row divides the output noise from 1 to 100 kHz by 10 MOhm, and its worst corner is ss_hot, where R_f is 11 % high and the devices are warm.
 The noise bench runs a second ``.noise`` over that band and prints each block's share as the RSS of its devices' own integrated totals, so the shares add in power to the judged figure.
-The table below is from that bench at ss_hot in the sign-off run at commit 86ba89c, with the drawn core extracted (capacitance only) and the differentiator and bias from their schematics; the pore carries 100 pA of DC current.
+The table below is from that bench at ss_hot in CI's run at commit f039318, with every leaf extracted (capacitance only) and the wires from the macro's extraction; the pore carries 100 pA of DC current.
 
 .. list-table::
    :header-rows: 1
@@ -12,13 +12,13 @@ The table below is from that bench at ss_hot in the sign-off run at commit 86ba8
    * - Block
      - pA rms at IN
    * - Whole channel (the noise row)
-     - 4.01
+     - 4.05
    * - Servo
-     - 2.79
+     - 2.81
    * - R_f (200 kOhm at ss_hot)
      - 2.04
    * - CSA
-     - 1.85
+     - 1.88
    * - Differentiator
      - 0.66
    * - Pore model (10 GOhm)

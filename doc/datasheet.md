@@ -43,35 +43,35 @@ The counts are set for a 1 MHz clock, because the boosted servo needs about 40 �
 BOOST's fall leaves a spike at OUT of some tens of pA input-referred that is over within about 1 µs, and a settled step of a few pA, so READY rises one cycle later, and at the latest phase both lie before the read: in the sign-off run of commit 86ba89c BOOST fell 2.02 µs before the read and READY rose 48.98 µs after the release at every corner, and OUT stayed within 3.1 pA from READY's rise to the end of the read (the project's own row ready_valid).
 The wake bench releases PD at that latest phase, 20 ns after a CLK rising edge; `make wake-sweep` repeats it over the phase and over the leakage (`wake_sweep.rst`).
 The gear shift moves no static current, so the error that it leaves does not grow with the leakage.
-The figure below is the wake bench at tt from the sign-off run of commit 86ba89c, as OUT less INN (the differentiator's virtual ground, where the awake channel's OUT sits) divided by 10 MΩ; the spikes before 5 µs are the reset, and the one near 48 µs is BOOST's fall.
+The figure below is the wake bench at tt from CI's run at commit f039318 (all leaves extracted), as OUT less INN (the differentiator's virtual ground, where the awake channel's OUT sits) divided by 10 MΩ; the spikes before 5 µs are the reset, and the one near 48 µs is BOOST's fall.
 
 ![Wake-up at typical with ±1 nA of leakage](wakeup.png)
 
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` at commit 93e3719. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The step on the whole extracted macro is the row of signoff/macro.toml, outside this table.
+Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit f039318. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The step on the whole extracted macro is the row of signoff/macro.toml, outside this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.141 | MOhm | tt | 10.022 | 10.141 | met | extracted leaves |
-| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.205 | MOhm | ss_hot | 9.0741 | 11.205 | met | extracted leaves |
+| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.143 | MOhm | tt | 10.023 | 10.143 | met | extracted leaves |
+| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.204 | MOhm | ss_hot | 9.0745 | 11.204 | met | extracted leaves |
 | -3 dB bandwidth, 100 pA DC | at least 1 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | met | extracted leaves |
 | Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | met | extracted leaves |
 | Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.145 | MOhm | ss_hot | 9.1456 | 11.145 | met | extracted leaves |
 | Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7963 | kHz | ss_hot | 3.7963 | 5.0313 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1997 | pA | ff_hot ileak=-1n | 0.18727 | 3.1997 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9088 | pA | tt ileak=1n sample 7 | 0.75697 | 5.9088 | met | extracted leaves |
-| Supply current in power-down | at most 500 | 212.28 | nA | ff_hot | 7.0862 | 212.28 | met on the schematic | extracted leaves, logic as cells |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1999 | pA | ff_hot ileak=-1n | 0.18595 | 3.1999 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9089 | pA | tt ileak=1n sample 7 | 0.75794 | 5.9089 | met | extracted leaves |
+| Supply current in power-down | at most 500 | 212.24 | nA | ff_hot | 7.0673 | 212.24 | met on the schematic | extracted leaves, logic as cells |
 | Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met | extracted leaves |
-| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.92 | 36.982 | met | extracted leaves |
+| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.919 | 36.982 | met | extracted leaves |
 | Servo standing current under mismatch | at most 50 | 30 | pA | tt sample 19 | 11.327 | 30 | met | extracted leaves |
 | Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met | extracted leaves |
 | CSA loop phase margin, reset open and closed | at least 50 | 66.177 | deg | ff_hot rst=1 | 66.177 | 68.739 | met | extracted leaves |
 | Differentiator loop phase margin | at least 50 | 90.4 | deg | ss_hot | 90.4 | 93.848 | met | extracted leaves |
 | Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.903 | deg | ff_hot boost=1 idc=100p | 50.903 | 78.218 | met | extracted leaves |
 | Untrimmed input-node offset, error in the pore bias | no limit | 0.56206 | mV | tt, sigma of 20 samples | 0.56206 | 0.56206 | measured (stretch) | extracted leaves |
-| Model -3 dB bandwidth against the transistors | at most 10 | 1.5471 | % | ff_hot | 0.61825 | 1.5471 | met | model and extracted leaves |
+| Model -3 dB bandwidth against the transistors | at most 10 | 1.5471 | % | ff_hot | 0.61826 | 1.5471 | met | model and extracted leaves |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 4.5784 | ns | tt | 4.5784 | 4.5784 | met | routed layout |
@@ -79,7 +79,7 @@ Figures from `signoff run signoff/lizard_ohm.toml` at commit 93e3719. In the row
 | Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
 | Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | missed (stretch) | extracted leaves |
 | -3 dB bandwidth, 100 pA DC | at least 2 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | missed (stretch) | extracted leaves |
-| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1997 | pA | ff_hot ileak=-1n | 0.39679 | 3.1997 | met | extracted leaves, the project's own row |
+| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1999 | pA | ff_hot ileak=-1n | 0.40289 | 3.1999 | met | extracted leaves, the project's own row |
 | Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.7999 | nA/V | ff_hot | 0.28948 | 0.7999 | met | extracted leaves, the project's own row |
 <!-- end of results -->
 
@@ -99,14 +99,14 @@ The bench's pore is the specification's model, 10 GΩ ∥ 1 pF with a noise-free
 ## Noise by block
 
 The noise bench runs a second `.noise` over the band and prints each block's share as the RSS of its devices' own integrated totals, so the shares add in power to the row's figure.
-At ss_hot, the worst corner, in the sign-off run of commit 86ba89c (drawn core extracted, differentiator and bias from their schematics, 100 pA of DC pore current):
+At ss_hot, the worst corner, in CI's run at commit f039318 (every leaf extracted, 100 pA of DC pore current):
 
 | Block | pA rms at IN, 1 to 100 kHz |
 |---|---|
-| Whole channel (the noise row) | 4.01 |
-| Servo (output stacks' shot noise, transconductor, pairs) | 2.79 |
+| Whole channel (the noise row) | 4.05 |
+| Servo (output stacks' shot noise, transconductor, pairs) | 2.81 |
 | R_f, 200 kΩ at ss_hot | 2.04 |
-| CSA | 1.85 |
+| CSA | 1.88 |
 | Differentiator | 0.66 |
 | Pore model, 10 GΩ | 0.47 |
 | VCM's 1 kΩ source impedance in the bench | 0.19 |
@@ -122,27 +122,27 @@ The sink stack of the servo carries the pore's 100 pA, and its shot noise is mos
 The psr bench drives an AC source on the channel's VDD pin alone, with the bias leg, the column reference and VCM on their own quiet supplies, and prints |OUT/VDD| / 10 MΩ, the current at IN that would give the same output, in nA/V.
 A second run drives the channel's VSS pin alone against the bench's ground.
 The project's own row supply_rejection holds the VDD figure at 100 kHz to at most 2 nA/V at every corner; the VSS figures have no row.
-From the sign-off run of commit 86ba89c (drawn core extracted, differentiator and bias from their schematics, 100 pA of DC pore current), from VDD in nA/V:
+From CI's run at commit f039318 (every leaf extracted, 100 pA of DC pore current), from VDD in nA/V:
 
 | Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz | CSAOUT/VDD at 100 kHz (dB) |
 |---|---|---|---|---|---|
-| tt | 0.153 | 0.175 | 0.467 | 4.17 | -41.3 |
-| ss_cold | 0.146 | 0.189 | 0.256 | 1.9 | -44.8 |
-| ss_hot | 0.264 | 0.318 | 0.62 | 4.06 | -43.2 |
-| ff_hot | 0.17 | 0.175 | 0.755 | 7.26 | -37.8 |
+| tt | 0.157 | 0.180 | 0.510 | 5.77 | -41.3 |
+| ss_cold | 0.149 | 0.192 | 0.289 | 3.28 | -44.8 |
+| ss_hot | 0.270 | 0.324 | 0.666 | 6.09 | -43.2 |
+| ff_hot | 0.174 | 0.181 | 0.800 | 9.04 | -37.8 |
 
 From VSS, in nA/V:
 
 | Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz | CSAOUT/VSS at 100 kHz (dB) |
 |---|---|---|---|---|---|
-| tt | 0.888 | 16.5 | 124 | 1096 | 0.2 |
-| ss_cold | 1.14 | 15.9 | 132 | 1114 | -0.9 |
-| ss_hot | 1.3 | 17.7 | 137 | 1156 | -0.7 |
-| ff_hot | 0.646 | 17.6 | 116 | 1054 | 1.3 |
+| tt | 0.900 | 17.2 | 135 | 1193 | 0.8 |
+| ss_cold | 1.15 | 16.8 | 143 | 1213 | -0.3 |
+| ss_hot | 1.31 | 18.5 | 149 | 1257 | -0.1 |
+| ff_hot | 0.655 | 18.3 | 125 | 1147 | 1.9 |
 
-VDD reaches IN with under 1 nA/V up to 100 kHz and 1.9 to 7.3 nA/V at 1 MHz: the input pair's cascodes take their gates from filtered levels, so CSAOUT follows VDD at about −40 dB (before that change the figure was 72 nA/V at 100 kHz at tt).
-VSS is another matter: CSAOUT follows it at about 0 dB and 116 to 137 nA/V reach IN at 100 kHz, which the bench reads as a coupling of 180 to 230 fF into IN, of the size of the input pair's gate-bulk capacitance (the path has not been probed device by device).
-So 1 mV on the channel's VSS against VCM's ground reads as 0.1 to 0.14 nA at 100 kHz.
+VDD reaches IN with under 1 nA/V up to 100 kHz and 3.3 to 9.0 nA/V at 1 MHz: the input pair's cascodes take their gates from filtered levels, so CSAOUT follows VDD at about −40 dB (before that change the figure was 72 nA/V at 100 kHz at tt).
+VSS is another matter: CSAOUT follows it at about 0 dB and 125 to 149 nA/V reach IN at 100 kHz, which the bench reads as a coupling of 190 to 250 fF into IN, of the size of the input pair's gate-bulk capacitance (the path has not been probed device by device).
+So 1 mV on the channel's VSS against VCM's ground reads as 0.13 to 0.15 nA at 100 kHz.
 The macro keeps the sequencer's logic on straps and pins of its own (DVDD, DVSS) and runs the core's VSS line to its strap alone, so that no other block's current and none of the logic's flows in it; a tie for the core's substrate that carries no current at all is still open (`signoff/pending`).
 `make supply-step` runs a 10 mV step with 1 µs edges on the channel's VDD pin at tt, outside CI, and reads OUT against its own line before each edge over the 20 µs after it.
 At commit 86ba89c (drawn core extracted, differentiator and bias from their schematics) the largest error was 10.4 pA input-referred after the rise and 10.3 pA after the fall, and 1.5 pA was left 18 to 20 µs after each edge; before the cascodes' change the same step gave 1.15 nA.
@@ -205,7 +205,7 @@ The drawn core (the CSA, the servo, C_int and the reset switch) is 208.9 µm by 
 
 The channel is one hard macro, `lizard_ohm_macro`, 229.4 µm by 304.0 µm (69,730 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
 Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and runs the four ±500 pA steps on the extracted macro at every corner, 10 µs apart from 68 µs after PD's release.
-In CI's run at commit 80ec830 the macro's transimpedance read 9.04 to 11.31 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.31 MΩ at worst at ss_hot, from the extracted macro.
+In CI's run at commit f039318 the macro's transimpedance read 9.04 to 11.32 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.32 MΩ at worst at ss_hot, from the extracted macro.
 
 | Pins | Edge | Layer |
 |---|---|---|
