@@ -1,8 +1,7 @@
 * Lizard-Ohm ac: transimpedance, bandwidth and high-pass corner at 100 pA DC
 .param idc=100p
-* KLU: with the direct Newton attempt first, the drawn core's operating point at ss_cold failed every stepping
-* under KLU and fell back to a transient, and the bench ran under ngspice's own solver (Sparse); with noopiter
-* below, KLU finds the same points at every corner and crossing in about half the time (doc/failures.rst, "CI's time")
+* No KLU: with it the drawn core's operating point at ss_cold failed every stepping and fell back to
+* a transient; ngspice's own solver (Sparse) finds it by gmin stepping at every corner, three to four times slower.
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13
@@ -10,7 +9,6 @@
 * then finds the operating point; skipping the failed attempt gave the same point (CSAOUT to 1e-8 V) in a
 * quarter of the time (doc/failures.rst, "CI's time")
 .option noopiter
-.option klu
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice

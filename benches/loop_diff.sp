@@ -1,8 +1,7 @@
 * Lizard-Ohm loop_diff: differentiator loop at the OTA output, by Tian's double injection
 .param idc=100p
-* KLU: with the direct Newton attempt first, the operating point at ss_cold with the drawn differentiator
-* failed every stepping under KLU and fell back to a transient, as in the ac bench; with noopiter below, KLU
-* finds the same points at every corner and crossing (doc/failures.rst, "CI's time")
+* No KLU: with it the operating point at ss_cold with the drawn differentiator failed every stepping and
+* fell back to a transient, as the drawn core's did in the ac bench; Sparse finds it by gmin stepping.
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13
@@ -10,7 +9,6 @@
 * then finds the operating point; skipping the failed attempt gave the same point (CSAOUT to 1e-8 V) in a
 * quarter of the time (doc/failures.rst, "CI's time")
 .option noopiter
-.option klu
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice

@@ -1,9 +1,8 @@
 * Lizard-Ohm psr: supply rejection, an AC source on the channel's VDD pin alone and then on its VSS pin alone
 * The bias leg, the column reference and VCM keep their own quiet supplies, so only the channel's pins move.
 .param idc=100p
-* KLU: with the direct Newton attempt first, the drawn core's operating point at ss_cold failed every stepping
-* under KLU and fell back to a transient, and the bench ran under ngspice's own solver (Sparse); with noopiter
-* below, KLU finds the same points at every corner and crossing, as in the ac bench (doc/failures.rst, "CI's time")
+* No KLU: with it the drawn core's operating point at ss_cold failed every stepping and fell back to
+* a transient; ngspice's own solver (Sparse) finds it by gmin stepping at every corner, three to four times slower.
 * gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
 * operating point of the drawn core lands railed at ss_cold.
 .option gmin=1e-13
@@ -11,7 +10,6 @@
 * then finds the operating point; skipping the failed attempt gave the same point (CSAOUT to 1e-8 V) in a
 * quarter of the time (doc/failures.rst, "CI's time")
 .option noopiter
-.option klu
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice

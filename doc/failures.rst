@@ -371,7 +371,7 @@ What was changed, each against the bench's figures as they were:
 - The step sizes of the step and wake benches came from line fits on the simulator's own points, which crowd at clock edges, so that the size moved with the step limit (BOOST's step at tt from -3.38 to -5.70 pA); each fit is now made on an even grid interpolated from those points, and the sizes under 10 and 50 ns then agree to 0.0002 MOhm (0.2 pA for BOOST's step), with a test in ``tests/test_measure.py``.
 - The servo bench's floor transient moved to the pd bench, which starts in power-down: 16.48 and 16.89 pA at ff_hot.
 - ngspice's direct Newton attempt fails on the drawn channel from its default start before gmin stepping finds the operating point; with ``noopiter`` the servo bench's operating point took 6.7 s in place of 23.5 s and landed on the same point (CSAOUT to 1e-8 V, the standing current to 0.0003 %). The operating-point benches and the model's channel decks skip the attempt, and in CI's next run every figure of the channel's table matched the run before to 6e-5 (commit 6319f2a against 892b84c).
-- With that, the servo bench runs under KLU again: at the four corners and the six crossings it converged and read the same standing currents and ranges, at about two thirds of the time. So do the ac, psr and loop_diff benches: at the four corners each figure read as under ngspice's own solver (transimpedance, high-pass corner and bandwidth, every supply gain, the differentiator's margin), at the six crossings each converged, and the ac bench at ss_cold took 16.5 s in place of 31.2 s. The servo loop bench under KLU lost its operating point at ss_cold and 3 nA to the transient fallback, and stays under ngspice's own solver, as does the noise bench, which was not tried under KLU (the model's decks record that KLU breaks ``.noise``).
+- With that, the servo bench runs under KLU again: at the four corners and the six crossings it converged and read the same standing currents and ranges, at about two thirds of the time. The ac, psr and loop_diff benches under KLU read each figure at the four corners as under ngspice's own solver and converged at the six crossings, and the ac bench at ss_cold took 16.5 s in place of 31.2 s; but in CI's run at commit 1c7398b the planted fault feedback_capacitor_decade (C_f ten times too large) lost its operating point at ss_cold to the transient fallback under KLU, so that bandwidth gave no figure and the fault was not caught. The three benches went back to ngspice's own solver. The servo loop bench under KLU lost its operating point at ss_cold and 3 nA to the transient fallback, and stays under ngspice's own solver, as does the noise bench, which was not tried under KLU (the model's decks record that KLU breaks ``.noise``).
 - The macro's step bench under a 10 ns step limit in place of 5 ns passed at every corner and read each step's size within 0.01 %, and at tt took 535 s in place of 759 s; under 20 ns it stopped at ss_cold 18.5 us into the run ('timestep too small').
 
 Tried and dropped: the channel's step bench with its steps 10 us apart from 70 us (as the macro's) read the fourth step 2 % higher than with steps 20 us apart, so the bench keeps its timeline; the servo's range swept in 200 pA steps saved a fifth of the sweep and read 4.011 in place of 4.032 nA at ss_cold; a sweep in 500 pA steps to 3 nA and 100 pA beyond took twice as long at ss_cold.
