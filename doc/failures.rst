@@ -376,4 +376,4 @@ What was changed, each against the bench's figures as they were:
 
 Tried and dropped: the channel's step bench with its steps 10 us apart from 70 us (as the macro's) read the fourth step 2 % higher than with steps 20 us apart, so the bench keeps its timeline; the servo's range swept in 200 pA steps saved a fifth of the sweep and read 4.011 in place of 4.032 nA at ss_cold; a sweep in 500 pA steps to 3 nA and 100 pA beyond took twice as long at ss_cold.
 CI's runs: 1964 s and 227.9 CPU-minutes at commit 892b84c (step limits, fits and floor), 1419 s and 174.2 CPU-minutes at commit 6319f2a (noopiter), 1223 s and 146.8 CPU-minutes at commit f039318 (the servo under KLU, the macro under 10 ns), and 1227 s and 145.2 CPU-minutes at commit ee8b069 (the same benches, after the KLU trial of the ac, psr and loop_diff benches was undone), each ending in SIGNOFF PASS for all five configurations; in the last, every figure of the channel matched the run at 892b84c to 4e-5, and the macro's steps read within 0.01 % of CI's run at 6319f2a.
-146.8 CPU-minutes is under the bound by under 2 %; the macro's step (about 9 CPU-minutes a corner) and the wake bench (24 runs of about 70 s) are the largest items left.
+145 to 147 CPU-minutes is under the bound by 2 to 3 %; the macro's step (about 9 CPU-minutes a corner) and the wake bench (24 runs of about 70 s) are the largest items left.
