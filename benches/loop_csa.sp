@@ -1,13 +1,7 @@
 * Lizard-Ohm loop_csa: CSA loop at the OTA output, reset open or closed, by Tian's double injection
 .param rst=0 idc=100p
 .option klu
-* gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
-* operating point of the drawn core lands railed at ss_cold.
-.option gmin=1e-13
-* noopiter: from ngspice's default start the direct Newton solve of the drawn channel fails and gmin stepping
-* then finds the operating point; skipping the failed attempt gave the same point (CSAOUT to 1e-8 V) in a
-* quarter of the time (doc/failures.rst, "CI's time")
-.option noopiter
+.include operating_point.spice
 * 1 pS from every node to ground with RST high: at the sf crossing the drawn core's operating point
 * otherwise fails every stepping and its transient fallback, while at ff_hot with RST low the same
 * shunt makes it fail. ngspice applies an .option inside .if whatever the condition, so an expression

@@ -1,13 +1,7 @@
 * Lizard-Ohm offset: input node against VCM, awake with no pore current
 .param idc=0
 .option klu
-* gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
-* operating point of the drawn core lands railed at ss_cold.
-.option gmin=1e-13
-* noopiter: from ngspice's default start the direct Newton solve of the drawn channel fails and gmin stepping
-* then finds the operating point; skipping the failed attempt gave the same point (CSAOUT to 1e-8 V) in a
-* quarter of the time (doc/failures.rst, "CI's time")
-.option noopiter
+.include operating_point.spice
 .include fixture.spice
 .include supplies.spice
 .include ../spice/channel.spice

@@ -2,14 +2,8 @@
 .param idc=0
 * KLU: with the direct Newton attempt first, the drawn core's operating point at the fs crossing failed every
 * stepping under KLU, with or without a 1 pS shunt, and the bench ran under ngspice's own solver (Sparse); with
-* noopiter below, KLU finds the same points at every corner and crossing in two thirds of the time
-* gmin of 0.1 pS: the default 1 pS is as large as the servo's own conductances, and with it the
-* operating point of the drawn core lands railed at ss_cold.
-.option gmin=1e-13
-* noopiter: from ngspice's default start the direct Newton solve of the drawn channel fails and gmin stepping
-* then finds the operating point; skipping the failed attempt gave the same point (CSAOUT to 1e-8 V) in a
-* quarter of the time (doc/failures.rst, "CI's time")
-.option noopiter
+* noopiter (operating_point.spice), KLU finds the same points at every corner and crossing in two thirds of the time
+.include operating_point.spice
 .option klu
 .include fixture.spice
 .include supplies.spice
