@@ -375,5 +375,5 @@ What was changed, each against the bench's figures as they were:
 - The macro's step bench under a 10 ns step limit in place of 5 ns passed at every corner and read each step's size within 0.01 %, and at tt took 535 s in place of 759 s; under 20 ns it stopped at ss_cold 18.5 us into the run ('timestep too small').
 
 Tried and dropped: the channel's step bench with its steps 10 us apart from 70 us (as the macro's) read the fourth step 2 % higher than with steps 20 us apart, so the bench keeps its timeline; the servo's range swept in 200 pA steps saved a fifth of the sweep and read 4.011 in place of 4.032 nA at ss_cold; a sweep in 500 pA steps to 3 nA and 100 pA beyond took twice as long at ss_cold.
-CI's runs: 1964 s and 227.9 CPU-minutes at commit 892b84c (step limits, fits and floor), 1419 s and 174.2 CPU-minutes at commit 6319f2a (noopiter), 1223 s and 146.8 CPU-minutes at commit f039318 (the servo under KLU, the macro under 10 ns), and 1227 s and 145.2 CPU-minutes at commit ee8b069 (the same benches, after the KLU trial of the ac, psr and loop_diff benches was undone), each ending in SIGNOFF PASS for all five configurations; in the last, every figure of the channel matched the run at 892b84c to 4e-5, and the macro's steps read within 0.01 % of CI's run at 6319f2a.
-145 to 147 CPU-minutes is under the bound by 2 to 3 %; the macro's step (about 9 CPU-minutes a corner) and the wake bench (24 runs of about 70 s) are the largest items left.
+CI's runs: 1964 s and 227.9 CPU-minutes at commit 892b84c (step limits, fits and floor), 1419 s and 174.2 CPU-minutes at commit 6319f2a (noopiter), 1223 s and 146.8 CPU-minutes at commit f039318 (the servo under KLU, the macro under 10 ns), 1227 s and 145.2 CPU-minutes at commit ee8b069 (the same benches, after the KLU trial of the ac, psr and loop_diff benches was undone), and 1222 s and 144.0 CPU-minutes at commit 78c4799 (the benches' operating-point options in one include), each ending in SIGNOFF PASS for all five configurations; in the last, every figure of the channel matched the run at 892b84c to 4e-5, and the macro's steps read within 0.01 % of CI's run at 6319f2a.
+144 to 147 CPU-minutes is under the bound by 2 to 4 %; the macro's step (about 9 CPU-minutes a corner) and the wake bench (24 runs of about 70 s) are the largest items left.

@@ -173,7 +173,7 @@ make test                                                   # the measurement te
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep`, `make supply-step` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
-`.ci/run` on a clean clone with an empty HOME at commit ee8b069, with all five configurations at once, took 1227 s of wall time on 8 cores and 145.2 minutes of CPU time, and ended in SIGNOFF PASS for bias, csa_core, differentiator, the channel and the macro, with every planted fault caught and every figure as in the run at commit f039318 that the table above comes from (the benches are the same; 1223 s and 146.8 CPU-minutes there). The same work had taken 1189 s and 138.3 CPU-minutes at commit 80ec830 on an earlier machine, and 2234 s and 263.3 CPU-minutes at commit 074af66 on this one, before the benches were made cheaper without moving their figures (`doc/failures.rst`, CI's time).
+`.ci/run` on a clean clone with an empty HOME at commit 78c4799, with all five configurations at once, took 1222 s of wall time on 8 cores and 144.0 minutes of CPU time, and ended in SIGNOFF PASS for bias, csa_core, differentiator, the channel and the macro, with every planted fault caught and every figure as in the run at commit f039318 that the table above comes from (the benches are the same; 1223 s and 146.8 CPU-minutes there). The same work had taken 1189 s and 138.3 CPU-minutes at commit 80ec830 on an earlier machine, and 2234 s and 263.3 CPU-minutes at commit 074af66 on this one, before the benches were made cheaper without moving their figures (`doc/failures.rst`, CI's time).
 
 ## Layout of the repository
 
