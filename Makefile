@@ -12,7 +12,7 @@ MACRO_SCHEMATICS := spice/lizard_ohm_macro.spice $(CORE_SCHEMATICS) $(DIFFERENTI
     build/flow/wake_seq_gates.spice
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/wake_seq/base
 
-.PHONY: all rtl layout extract flow macro wires model test seq tt signoff crossings wake-sweep supply-step pd-cells record clean
+.PHONY: all rtl layout extract flow macro wires model test seq tt signoff crossings wake-sweep macro-wake supply-step pd-cells record clean
 
 all: rtl extract flow macro model
 
@@ -107,6 +107,11 @@ wake-sweep: all
 	for corner in tt ss_cold; do \
 	    signoff sim $(CONFIG) wake --corner $$corner --samples 0 --at ileak=-1n,1n --at pd_phase=$(PD_PHASES); \
 	done 2>&1 | tee -a build/wake_sweep.log
+
+# outside CI: the whole macro's wake-up with CLK from a 2 ns source in place of the kit's buffer
+macro-wake: all
+	mkdir -p build
+	signoff sim signoff/macro.toml macro_wake --at clock_buffer=0 2>&1 | tee build/macro_wake.log
 
 # outside CI: a 10 mV step with 1 us edges on the channel's VDD pin at typical
 supply-step: all

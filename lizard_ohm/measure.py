@@ -227,6 +227,27 @@ def step_size(time, signal, t_edge, before=(-2e-6, -0.2e-6), after=(1e-6, 3e-6))
     return values[1] - values[0]
 
 
+def crossings(time, signal, level, t_from, t_to):
+    """Times in [t_from, t_to] at which a signal crosses a level either way, interpolated between points."""
+    time = _rising(time, "time")
+    above = np.asarray(signal, dtype=float) - level
+    index = np.flatnonzero((above[1:] >= 0) != (above[:-1] >= 0))
+    found = time[index] - above[index] * (time[index + 1] - time[index]) / (above[index + 1] - above[index])
+    return found[(found >= t_from) & (found <= t_to)]
+
+
+def error_before_edges(time, signal, reference, edges, lead, scale):
+    """Largest |signal - reference| / scale at lead seconds before each edge: the settling between clock edges"""
+    time = _rising(time, "time")
+    edges = np.asarray(edges, dtype=float)
+    if not len(edges):
+        raise MeasureError("no edge to read before")
+    at = edges - lead
+    if at.min() < time[0] or edges.max() > time[-1]:
+        raise MeasureError("an edge lies outside the run")
+    return float(np.abs(np.interp(at, time, np.asarray(signal, dtype=float)) - reference).max() / scale)
+
+
 def deviation_after(time, signal, t_edge, before, after):
     """Largest |signal - line| over t_edge + after, and its mean over the last tenth of that window,
     with the line fitted over t_edge + before and carried on, so that a slow drift is not counted."""

@@ -22,6 +22,8 @@ NOISE_BLOCKS = {"xota": "csa", "xservo": "servo", "xreset": "reset_switch", "xdi
                 "xdifferentiator+nr1": "feedback_resistor", "xdifferentiator": "differentiator"}
 RANGE_LIMIT_V = 0.05        # CSAOUT off VCM by this much: the servo no longer holds the pore current
 WAKE_READ = (50e-6, 55e-6)   # read window after the release of PD
+CLOCK_LEAD = 10e-9           # OUT read this long before each clock edge, clear of the edge's own spike
+AWAKE_LOGIC = 0.1            # RST and BOOST under this share of the supply in the awake operating point
 C_INT = 200e-15
 SUPPLY_POINTS = {"1khz": 1e3, "10khz": 10e3, "100khz": 100e3, "1mhz": 1e6}
 # the bias's outputs in units of its PMOS master, which carries IBIAS in five
@@ -59,14 +61,20 @@ def loop(folder):
     return {"pm_deg": margin, "crossing_khz": crossing / 1e3}
 
 
-def wake(folder):
-    time, out, reference = measure.read_table(folder / "wake.txt", 3).T
+def _wake_times(folder):
+    """The release of PD, BOOST's fall and READY's rise, with the read window, each checked against the others"""
     release, _, boost_fall, ready_rise = measure.read_table_row(folder / "timing.txt", 4)
     read_from, read_to = release + WAKE_READ[0], release + WAKE_READ[1]
     if not boost_fall < read_from:
         raise measure.MeasureError("BOOST falls inside or after the read window")
     if not boost_fall < ready_rise < read_to:
         raise measure.MeasureError("READY does not rise between BOOST's fall and the end of the read window")
+    return release, boost_fall, ready_rise, read_from, read_to
+
+
+def wake(folder):
+    time, out, reference = measure.read_table(folder / "wake.txt", 3).T
+    release, boost_fall, ready_rise, read_from, read_to = _wake_times(folder)
     error = measure.settling_error(time, out, reference, read_from, read_to, Z_T)
     # the parts of the error: what the boosted loop left, and the step that BOOST's fall makes at IN
     residual = measure.window_mean(time, out - reference, boost_fall - 1e-6, boost_fall - 0.1e-6) / Z_T
@@ -76,6 +84,34 @@ def wake(folder):
     return {"error_pa": error * 1e12, "boost_residual_pa": residual * 1e12, "boost_step_pa": shift * 1e12,
             "boost_lead_us": (read_from - boost_fall) * 1e6, "ready_us": (ready_rise - release) * 1e6,
             "ready_error_pa": at_ready * 1e12}
+
+
+def macro_wake(folder):
+    """OUT against the awake channel's own operating point (same corner and leakage, RST and BOOST low), and
+    the steps' transimpedance where the run went on to them (edges.txt)"""
+    time, out, inn, clock = measure.read_table(folder / "wake.txt", 4).T
+    awake, rst, boost = measure.read_table_row(folder / "awake.txt", 3)
+    if max(rst, boost) > AWAKE_LOGIC * clock.max():
+        raise measure.MeasureError(f"RST ({rst:g} V) or BOOST ({boost:g} V) is not low in the awake operating point")
+    release, boost_fall, ready_rise, read_from, read_to = _wake_times(folder)
+    reference = np.full_like(out, awake)
+    error = measure.settling_error(time, out, reference, read_from, read_to, Z_T)
+    at_ready = measure.settling_error(time, out, reference, ready_rise, read_to, Z_T)
+    # the parts of the error: OUT just before each clock edge, clear of what the edge itself couples in; what
+    # the boosted loop left, and the step that BOOST's fall makes; and OUT against INN, as the channel's own
+    # wake bench reads it
+    edges = measure.crossings(time, clock, clock.max() / 2, read_from, read_to)
+    between_edges = measure.error_before_edges(time, out, awake, edges, CLOCK_LEAD, Z_T)
+    residual = measure.window_mean(time, out - awake, boost_fall - 1e-6, boost_fall - 0.1e-6) / Z_T
+    shift = measure.step_size(time, out, boost_fall, before=(-2e-6, -0.1e-6), after=(0.5e-6, 1.5e-6)) / Z_T
+    against_inn = measure.settling_error(time, out, inn, read_from, read_to, Z_T)
+    figures = {"error_pa": error * 1e12, "ready_error_pa": at_ready * 1e12, "between_edges_pa": between_edges * 1e12,
+               "boost_residual_pa": residual * 1e12, "boost_step_pa": shift * 1e12,
+               "against_inn_pa": against_inn * 1e12, "boost_lead_us": (read_from - boost_fall) * 1e6,
+               "ready_us": (ready_rise - release) * 1e6}
+    if (folder / "edges.txt").exists():
+        figures |= _steps(time, out, folder / "edges.txt")
+    return figures
 
 
 def psr(folder):
@@ -108,13 +144,17 @@ def supply_step(folder):
     return {"error_pa": max(figures["rise_error_pa"], figures["fall_error_pa"])} | figures
 
 
-def step(folder):
-    time, out = measure.read_table(folder / "step.txt", 2).T
-    edges = [float(word) for word in (folder / "edges.txt").read_text().split()]
+def _steps(time, out, path):
+    edges = [float(word) for word in path.read_text().split()]
     if not edges or len(edges) % 2:
-        raise measure.MeasureError("edges.txt must hold pairs of edge time and current step")
+        raise measure.MeasureError(f"{path.name} must hold pairs of edge time and current step")
     return {"zt_mohm": [measure.step_size(time, out, t_edge) / current / 1e6
                         for t_edge, current in zip(edges[::2], edges[1::2])]}
+
+
+def step(folder):
+    time, out = measure.read_table(folder / "step.txt", 2).T
+    return _steps(time, out, folder / "edges.txt")
 
 
 def servo(folder):
@@ -163,9 +203,9 @@ def main(argv):
     return 0
 
 
-OPERATING_POINT_BENCHES = ("noise", "ac", "loop", "servo", "psr", "bias")
-FIGURES = {"noise": noise, "ac": ac, "loop": loop, "wake": wake, "step": step, "servo": servo, "psr": psr,
-           "supply_step": supply_step, "bias": bias}
+OPERATING_POINT_BENCHES = ("noise", "ac", "loop", "servo", "psr", "bias", "macro_wake")
+FIGURES = {"noise": noise, "ac": ac, "loop": loop, "wake": wake, "macro_wake": macro_wake, "step": step,
+           "servo": servo, "psr": psr, "supply_step": supply_step, "bias": bias}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -137,6 +137,55 @@ def test_wake_refuses_the_old_timing_row(tmp_path):
     assert code != 0 and not figures
 
 
+def write_macro_wake(folder, settled, spike, awake=0.6, logic=(0.01, 0.01)):
+    # OUT off its awake value by a settled error, with a spike in the 30 ns after each clock edge (1 MHz, 2 ns
+    # edges); INN sits at the awake value
+    time = np.linspace(0, 70e-6, 70001)
+    phase = (time - 0.5e-6) % 1e-6
+    clock = 1.2 * np.clip(np.minimum(phase, 0.502e-6 - phase) / 2e-9, 0, 1)
+    since = np.minimum(phase, (phase - 0.5e-6) % 1e-6)
+    out = awake + (settled + np.where(since < 30e-9, spike, 0.0)) * 10e6
+    (folder / "wake.txt").write_text("".join(f"{t:.9e} {o:.9e} {awake:.9e} {c:.9e}\n"
+                                             for t, o, c in zip(time, out, clock)))
+    (folder / "awake.txt").write_text(f"{awake:.9e} {logic[0]:g} {logic[1]:g}\n")
+    (folder / "timing.txt").write_text("1e-05 0 5.15e-05 5.25e-05\n")
+    (folder / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_macro_wake_reads_the_spike_and_the_settling_apart(tmp_path, sign):
+    write_macro_wake(tmp_path, sign * 2e-12, sign * 15e-12)
+    code, figures = run_post(tmp_path, "macro_wake")
+    assert code == 0
+    assert float(figures["error_pa"]) == pytest.approx(17, abs=0.1)
+    assert float(figures["between_edges_pa"]) == pytest.approx(2, abs=0.01)
+    assert float(figures["against_inn_pa"]) == pytest.approx(17, abs=0.1)
+    assert "zt_mohm" not in figures
+
+
+def test_macro_wake_reads_the_steps_when_the_run_has_them(tmp_path):
+    write_macro_wake(tmp_path, 0, 0)
+    time, out, inn, clock = np.loadtxt(tmp_path / "wake.txt").T
+    out = out + np.where(time > 61.01e-6, 500e-12 * 10e6, 0)
+    np.savetxt(tmp_path / "wake.txt", np.column_stack((time, out, inn, clock)))
+    (tmp_path / "edges.txt").write_text("61.01e-6 500e-12\n")
+    code, figures = run_post(tmp_path, "macro_wake")
+    assert code == 0 and float(figures["zt_mohm"]) == pytest.approx(10, abs=0.01)
+
+
+def test_macro_wake_refuses_an_operating_point_with_boost_high(tmp_path):
+    write_macro_wake(tmp_path, 0, 0, logic=(0.01, 1.2))
+    code, figures = run_post(tmp_path, "macro_wake")
+    assert code != 0 and not figures
+
+
+def test_macro_wake_refuses_a_run_without_its_operating_point(tmp_path):
+    write_macro_wake(tmp_path, 0, 0)
+    (tmp_path / "awake.txt").unlink()
+    code, figures = run_post(tmp_path, "macro_wake")
+    assert code != 0 and not figures
+
+
 def write_supply(path, corner_hz, gain):
     # a first-order high-pass from the pin to each node, OUT, CSAOUT and IN, scaled by gain
     freq = np.logspace(2, 7, 101)

@@ -176,6 +176,51 @@ def test_settling_window_outside_run_fails():
         measure.settling_error(time, time, time, 50e-6, 60e-6, 1)
 
 
+def clock(time, period=1e-6, high=1.2):
+    """A square clock with 2 ns edges, rising at 0.5 us and every period after"""
+    phase = (time - 0.5e-6) % period
+    return high * np.clip(np.minimum(phase, period / 2 + 2e-9 - phase) / 2e-9, 0, 1)
+
+
+def test_crossings_find_both_edges_of_a_clock():
+    time = np.linspace(0, 4e-6, 40001)
+    edges = measure.crossings(time, clock(time), 0.6, 1e-6, 3.2e-6)
+    assert edges == pytest.approx([1.001e-6, 1.501e-6, 2.001e-6, 2.501e-6, 3.001e-6], abs=1e-10)
+
+
+def test_crossings_outside_the_window_are_left_out():
+    time = np.linspace(0, 4e-6, 40001)
+    assert len(measure.crossings(time, clock(time), 0.6, 0.1e-6, 0.4e-6)) == 0
+
+
+def test_error_before_edges_misses_the_spike_after_each_edge():
+    time = np.linspace(0, 4e-6, 40001)
+    edges = measure.crossings(time, clock(time), 0.6, 1e-6, 3.9e-6)
+    # 5 pA-equivalent of settling error, and a 30 pA-equivalent spike in the 50 ns after each edge
+    since = np.min(np.where(time[:, None] >= edges, time[:, None] - edges, np.inf), axis=1)
+    out = 0.6 + 5e-5 + np.where(since < 50e-9, 3e-4, 0.0)
+    quiet = measure.error_before_edges(time, out, 0.6, edges, 10e-9, 10e6)
+    whole = measure.settling_error(time, out, np.full_like(time, 0.6), 1e-6, 3.9e-6, 10e6)
+    assert quiet == pytest.approx(5e-12) and whole == pytest.approx(35e-12)
+
+
+def test_error_before_edges_takes_the_worst_in_both_orders():
+    time = np.linspace(0, 4e-6, 4001)
+    rising = 0.6 + 1e-4 * time / 4e-6
+    falling = 0.6 + 1e-4 * (1 - time / 4e-6)
+    edges = [1e-6, 3e-6]
+    assert measure.error_before_edges(time, rising, 0.6, edges, 0, 1) == pytest.approx(0.75e-4)
+    assert measure.error_before_edges(time, falling, 0.6, edges, 0, 1) == pytest.approx(0.75e-4)
+
+
+def test_error_before_edges_without_edges_fails():
+    time = np.linspace(0, 4e-6, 401)
+    with pytest.raises(measure.MeasureError):
+        measure.error_before_edges(time, time, 0, [], 10e-9, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.error_before_edges(time, time, 0, [5e-6], 10e-9, 1)
+
+
 def test_step_size_removes_droop_and_keeps_sign():
     time = np.linspace(0, 40e-6, 4001)
     tau = 40e-6
