@@ -8,7 +8,7 @@
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc}
-xchannel vdd 0 in out vcm ibias pdin rst boost channel
+xchannel vdd 0 in out vcm ibias pdin rst boost clk channel
 
 .control
 * a step limit of 50 ns, as in the wake bench

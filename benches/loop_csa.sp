@@ -15,7 +15,7 @@ ipore vcm in dc {idc}
 vpd pdin 0 0
 vrst rst 0 {rst*vdd}
 vboost boost 0 {rst*vdd}
-xchannel vdd 0 in out vcm ibias pdin rst boost drive csaout csaout out channel_split
+xchannel vdd 0 in out vcm ibias pdin rst boost 0 drive csaout csaout out channel_split
 
 .include op_aid_open.spice
 

@@ -11,7 +11,7 @@ ipore vcm in dc {idc}
 vpd pdin 0 0
 vrst rst 0 0
 vboost boost 0 0
-xchannel vdd 0 in out vcm ibias pdin rst boost csaout csaout csaout drive channel_split
+xchannel vdd 0 in out vcm ibias pdin rst boost 0 csaout csaout csaout drive channel_split
 
 .include op_aid_open.spice
 

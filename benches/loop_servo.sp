@@ -18,7 +18,7 @@ ipore vcm in dc {idc}
 vpd pdin 0 0
 vrst rst 0 0
 vboost boost 0 {boost*vdd}
-xchannel vdd 0 in out vcm ibias pdin rst boost csaout csaout sense out channel_split
+xchannel vdd 0 in out vcm ibias pdin rst boost 0 csaout csaout sense out channel_split
 
 .include op_aid_open.spice
 

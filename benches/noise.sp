@@ -9,7 +9,7 @@ ipore vcm in dc {idc} ac 1
 vpd pdin 0 0
 vrst rst 0 0
 vboost boost 0 0
-xchannel vdd 0 in out vcm ibias pdin rst boost channel
+xchannel vdd 0 in out vcm ibias pdin rst boost 0 channel
 
 .include op_aid.spice
 

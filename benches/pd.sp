@@ -11,7 +11,7 @@
 .include ../spice/channel.spice
 
 ipore vcm in dc {idc}
-xchannel vdd 0 in out vcm ibias pdin rst boost channel
+xchannel vdd 0 in out vcm ibias pdin rst boost clk channel
 
 .control
 * the servo's output stacks at V_GS = 0 (DR-10): in power-down the mirror gates sit on their rails, so each

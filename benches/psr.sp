@@ -13,7 +13,7 @@ vpd pdin 0 0
 vrst rst 0 0
 vboost boost 0 0
 vvss vss 0 0
-xchannel vdd vss in out vcm ibias pdin rst boost channel
+xchannel vdd vss in out vcm ibias pdin rst boost 0 channel
 
 .include op_aid.spice
 

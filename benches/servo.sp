@@ -14,7 +14,7 @@ vpd pd_source 0 dc 0
 rpd pd_source pdin 1k
 vrst rst 0 0
 vboost boost 0 0
-xchannel vdd 0 in out vcm ibias pdin rst boost channel
+xchannel vdd 0 in out vcm ibias pdin rst boost 0 channel
 
 .include op_aid.spice
 

@@ -10,7 +10,7 @@
 
 ipore vcm in dc {idc}
 istep vcm in pwl(0 0 150u 0 150.02u 500p 170u 500p 170.02u 0 190u 0 190.02u -500p 210u -500p 210.02u 0)
-xchannel vdd 0 in out vcm ibias pdin rst boost channel
+xchannel vdd 0 in out vcm ibias pdin rst boost clk channel
 
 .control
 * a step limit of 50 ns, as in the wake bench: each step's size read the same to 0.0002 MOhm as under 10 ns

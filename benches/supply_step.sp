@@ -11,7 +11,7 @@
 * the channel's own pin on a source of its own, ramped up as the others and stepped by 10 mV
 vdd_pin vdd_pin 0 pwl(0 0 {t_supply} {vdd} 150u {vdd} 151u {vdd + 10m} 190u {vdd + 10m} 191u {vdd})
 ipore vcm in dc {idc}
-xchannel vdd_pin 0 in out vcm ibias pdin rst boost channel
+xchannel vdd_pin 0 in out vcm ibias pdin rst boost clk channel
 
 .control
 tran 10n 215u

@@ -10,7 +10,7 @@
 .include ../spice/channel.spice
 
 ipore vcm in dc {ileak}
-xchannel vdd 0 in out vcm ibias pdin rst boost channel
+xchannel vdd 0 in out vcm ibias pdin rst boost clk channel
 
 .control
 * a step limit of 50 ns: under the 10 ns that a bare 'tran 10n' sets, the run took 114 s at tt in place of

@@ -222,4 +222,9 @@ The figures in the Fix column come from the sign-off run at commit 86ba89c (``si
      - medium
      - Not mended; three recorded attempts are in ``doc/failures.rst``. The draws of the current netlist read 5.18 pA at worst in the wakeup_mismatch row at commit 86ba89c and 8.29 pA at commit 6ed43cb, once the bias was simulated from its extraction, and a series gate offset on one stack in scratch runs at tt on the servo of commit ca8df18 read 9.4, 6.6 and 24.8 pA at 2.5, 3 and 3.7 times weak on the sink side.
      - wakeup_mismatch (8 draws); the weak-stack runs are scratch runs, not part of CI
+   * - OWN-2
+     - Each CLK edge put 21 to 30 pA on OUT of the extracted macro, through C_d and through PD's track beside OUT's.
+     - high
+     - Sequencer mirrored; READY and CLK leave at its edge; OUT's track apart.
+     - macro_wakeup, macro_ready_valid
 

@@ -20,13 +20,16 @@ STRAP = 3.0
 STRAP_GAP = 2.0
 EAR_GAP = 3.0
 PIN_GAP = 6.0
+SEQUENCER_GAP = 6.0
 ESCAPE_PITCH = 0.9
 SUPPLY_BARS = 6.0
 ROW_GAP = 1.0
 
 # channel: tracks from the core's bus upward, the top row's supply above them
-TRACKS = ["PD_BUFFERED", "PDB", "RST", "BOOST", "IB_SERVO", "IB_CSA", "CSAOUT", "VCM", "IB_DIFF", "IBIAS", "OUT",
-          "PD", "READY", "CLK"]
+# The PD pin's track lies with the other logic lines by the core and OUT's at the top, where no other track
+# runs beside it to the edge: the sequencer couples each clock edge into its own PD input.
+TRACKS = ["PD", "PD_BUFFERED", "PDB", "RST", "BOOST", "IB_SERVO", "IB_CSA", "CSAOUT", "VCM", "IB_DIFF", "IBIAS",
+          "OUT"]
 TRACK_PITCH, TRACK_WIDTH = 1.0, 0.5
 SUPPLY_PITCH, SUPPLY_WIDTH = 2.6, 1.6
 SUPPLIES = ["VDD", "VSS"]
@@ -40,7 +43,10 @@ DIFFERENTIATOR_PORTS = {"IBN": "IB_DIFF", "VCM": "VCM", "DRIVE": "OUT", "OUT": "
                         "PDB": "PDB"}
 SEQUENCER_PINS = {"clk": "CLK", "pd": "PD", "rst": "RST", "boost": "BOOST", "ready": "READY"}
 LEFT_PORTS = ["VCM", "IBIAS"]
-RIGHT_PORTS = ["OUT", "PD", "READY", "CLK"]
+RIGHT_PORTS = ["OUT", "PD"]
+# The logic's own ports leave the sequencer at its pins' height and take no track of the channel, so that no
+# clock edge couples into PD's track and from it into OUT's, the next one down.
+LOGIC_PORTS = ["READY", "CLK"]
 DIRECTIONS = {"IN": "INPUT", "OUT": "OUTPUT", "VCM": "INPUT", "IBIAS": "INPUT", "PD": "INPUT", "CLK": "INPUT",
               "READY": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT", "DVDD": "INOUT", "DVSS": "INOUT"}
 USES = {"VDD": "POWER", "VSS": "GROUND", "DVDD": "POWER", "DVSS": "GROUND", "CLK": "CLOCK"}
@@ -157,15 +163,19 @@ def build(layout, kit):
     bias_x, bias_y = core_x - bias_box.left, row - bias_box.bottom
     differentiator_x = bias_x + bias_box.right + EAR_GAP - differentiator_box.left
     differentiator_y = row - differentiator_box.bottom
-    sequencer_x = differentiator_x + differentiator_box.right + PIN_GAP - sequencer_box.left
+    # The sequencer is mirrored so that its pins, CLK's among them, face away from the differentiator. Charge
+    # that a clock edge puts on C_d's bottom plate (CSAOUT) reaches OUT through C_d and C_f, about 0.2 pA at
+    # OUT for each aF.
+    sequencer_x = differentiator_x + differentiator_box.right + SEQUENCER_GAP + sequencer_box.right
     sequencer_y = row - sequencer_box.bottom
+    in_sequencer = pya.DTrans(pya.DTrans.M90, sequencer_x, sequencer_y)
     canvas.place(bias.cell, bias_x, bias_y)
     canvas.place(differentiator.cell, differentiator_x, differentiator_y)
-    canvas.place(sequencer, sequencer_x, sequencer_y)
-    right = max(core_x + core_box.width(), sequencer_x + sequencer_box.right + PIN_GAP)
+    canvas.cell.insert(pya.DCellInstArray(sequencer.cell_index(), in_sequencer))
+    die = in_sequencer * sequencer_box
+    right = max(core_x + core_box.width(), die.right + PIN_GAP)
     width = right + 2 * STRAP + 2 * STRAP_GAP + EDGE - 0.5
-    top_y = max(bias_y + bias_box.top, differentiator_y + differentiator_box.top,
-                sequencer_y + sequencer_box.top + SUPPLY_BARS) + EDGE
+    top_y = max(bias_y + bias_box.top, differentiator_y + differentiator_box.top, die.top + SUPPLY_BARS) + EDGE
 
     # core bus: each line out to the left margin and up to its track
     for index, (port, net) in enumerate(CORE_LINES.items()):
@@ -215,27 +225,32 @@ def build(layout, kit):
     box(TOP_METAL_2, 0.0, y - 1.0, x + 1.2, y + 1.0)
     macro.label(TOP_METAL_2, "IN", 0.0, y - 1.0, 2.0, y + 1.0)
 
-    # sequencer pins, all on the die's left edge: out to risers beside it, each down to its track
-    die = sequencer_box.moved(sequencer_x, sequencer_y)
+    # sequencer pins, all on the mirrored die's right edge: READY and CLK straight out to the macro's edge on
+    # their own metal, the rest out to risers beside the die, each down to its track
     pins = sorted(pins_of(sequencer).items(), key=lambda item: -item[1][1].top)
     for index, (name, (spec, pin)) in enumerate(pins):
-        pin = pin.moved(sequencer_x, sequencer_y)
-        if abs(pin.left - die.left) > 0.01:
-            raise RuntimeError(f"sequencer pin {name} is not on the die's left edge")
-        x, y = die.left - 1.0 - index * ESCAPE_PITCH, pin.center().y
-        box(spec, x, pin.bottom, pin.right, pin.top)
+        pin = in_sequencer * pin
+        if abs(pin.right - die.right) > 0.01:
+            raise RuntimeError(f"sequencer pin {name} is not on the die's right edge")
+        net = SEQUENCER_PINS[name]
+        if net in LOGIC_PORTS:
+            box(spec, pin.left, pin.bottom, width, pin.top)
+            macro.label(spec, net, width - 1.0, pin.bottom, width, pin.top)
+            continue
+        x, y = die.right + 1.0 + index * ESCAPE_PITCH, pin.center().y
+        box(spec, pin.left, pin.bottom, x, pin.top)
         box(spec, x - 0.2, y - 0.15, x + 0.2, y + 0.15)
         level = next(number for number, layer in METAL.items() if layer == spec)
         for step in range(level, 4):
             canvas.via(step, x, y)
             if step > level:
                 box(METAL[step], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        macro.drop(SEQUENCER_PINS[name], x, y)
+        macro.drop(net, x, y)
 
     # the logic's own supply: its Metal4 straps up to bars over the die, out to the right-hand straps
     straps = {"DVSS": right + STRAP_GAP, "DVDD": right + 2 * STRAP_GAP + STRAP}
     for index, net in enumerate(("DVSS", "DVDD")):
-        strap = labelled_pin(sequencer, METAL[4], net).moved(sequencer_x, sequencer_y)
+        strap = in_sequencer * labelled_pin(sequencer, METAL[4], net)
         y = die.top + 1.8 + index * 2.6
         box(METAL[4], strap.left, strap.top - 0.3, strap.right, y + 0.8)
         box(METAL[5], strap.left, y - 0.8, straps[net] + STRAP, y + 0.8)

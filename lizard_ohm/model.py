@@ -269,7 +269,7 @@ def channel_deck(header, netlist, title, control, boost=False, klu=False, source
         "vpd pdin 0 0",
         "vrst rst 0 0",
         "vboost boost 0 {vdd}" if boost else "vboost boost 0 0",
-        "xchannel vdd 0 in out vcm ibias pdin rst boost channel",
+        "xchannel vdd 0 in out vcm ibias pdin rst boost 0 channel",
         f".include {ROOT}/benches/op_aid.spice",
         ".control", *control, ".endc", ".end", ""])
 

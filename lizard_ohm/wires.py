@@ -7,8 +7,9 @@ that join its leaves), less what each leaf's own extraction puts between the sam
 risers and straps that the top-level script draws. The remainder of a top-level net's capacitance, to the
 leaves' inner nets, is wire over the leaves. Both are printed in fF per net, the couplings above 0.5 fF
 each on a line of their own. With --spice it prints them as the capacitors of spice/channel.spice, in the
-channel's names: each coupling of 0.5 fF or more between two of the channel's nets as it is, and the rest
-of each net's wire (to the leaves' inner nets, to the logic's nets, and the smaller couplings) to VSS.
+channel's names: each coupling of 0.5 fF or more between two of the channel's nets, and every coupling of
+CLK to one of them, as it is, and the rest of each net's wire (to the leaves' inner nets, to the logic's
+nets, and the smaller couplings) to VSS.
 make wires runs both.
 """
 
@@ -22,7 +23,7 @@ SHOWN = 0.5e-15
 # the channel's nets (spice/channel.spice) by their names in the macro
 CHANNEL = {"vdd": "VDD", "vss": "VSS", "in": "IN", "out": "OUT", "vcm": "VCM", "ibias": "IBIAS", "pd": "PDIN",
            "rst": "RST", "boost": "BOOST", "csaout": "CSAOUT", "ib_csa": "IB_CSA", "ib_diff": "IB_DIFF",
-           "ib_servo": "IB_SERVO", "pd_buffered": "PD", "pdb": "PDB"}
+           "ib_servo": "IB_SERVO", "pd_buffered": "PD", "pdb": "PDB", "clk": "CLK"}
 
 
 def capacitors(path):
@@ -64,19 +65,25 @@ def wires(macro, schematic, top, leaves):
 
 
 def channel(between, over):
-    """spice/channel.spice's wire capacitors: couplings of SHOWN or more between channel nets, the rest to VSS"""
+    """spice/channel.spice's wire capacitors: couplings of SHOWN or more between channel nets, and every coupling
+    to CLK, as they are; the rest to VSS"""
     lines, rest = [], defaultdict(float)
     for pair, farads in sorted(between.items(), key=lambda item: sorted(item[0])):
         first, second = sorted(pair)
-        if pair <= set(CHANNEL) and "vss" not in pair and farads >= SHOWN:
-            lines.append(f"cw_{first}_{second} {CHANNEL[first]} {CHANNEL[second]} {farads * 1e15:.1f}f")
+        if pair <= set(CHANNEL) and "vss" not in pair and (farads >= SHOWN or "clk" in pair):
+            lines.append(f"cw_{first}_{second} {CHANNEL[first]} {CHANNEL[second]} {femto(farads)}")
             continue
         for net in pair & set(CHANNEL) - {"vss"}:
             rest[net] += farads
     for net, farads in over.items():
         if net in CHANNEL and net not in ("vss", "vdd"):
             rest[net] += farads
-    return lines + [f"cw_{net} {CHANNEL[net]} VSS {farads * 1e15:.1f}f" for net, farads in sorted(rest.items())]
+    return lines + [f"cw_{net} {CHANNEL[net]} VSS {femto(farads)}" for net, farads in sorted(rest.items())]
+
+
+def femto(farads):
+    """A capacitance in fF, to 0.1 fF, or to two figures under SHOWN"""
+    return f"{farads * 1e15:.1f}f" if abs(farads) >= SHOWN else f"{farads * 1e15:.2g}f"
 
 
 def main(argv):

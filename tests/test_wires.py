@@ -24,12 +24,21 @@ def test_leaf_capacitance_is_taken_out_and_the_rest_is_wire(tmp_path):
 
 def test_channel_capacitors_keep_couplings_and_put_the_rest_on_vss():
     between = {frozenset(("csaout", "vcm")): 2e-15, frozenset(("csaout", "vss")): 1e-15,
-               frozenset(("csaout", "clk")): 3e-15, frozenset(("out", "vcm")): 0.2e-15}
+               frozenset(("csaout", "ready")): 3e-15, frozenset(("out", "vcm")): 0.2e-15}
     lines = wires.channel(between, {"csaout": 0.5e-15})
     assert "cw_csaout_vcm CSAOUT VCM 2.0f" in lines
-    # 1 fF to VSS, 3 fF to the logic's CLK, 0.5 fF over the leaves
+    # 1 fF to VSS, 3 fF to the logic's READY, 0.5 fF over the leaves
     assert "cw_csaout CSAOUT VSS 4.5f" in lines
     assert "cw_out OUT VSS 0.2f" in lines and "cw_vcm VCM VSS 0.2f" in lines
+
+
+def test_every_coupling_to_clk_stays_however_small():
+    between = {frozenset(("csaout", "clk")): 0.019e-15, frozenset(("clk", "rst")): 3e-15,
+               frozenset(("clk", "ready")): 8e-15}
+    lines = wires.channel(between, {})
+    assert "cw_clk_csaout CLK CSAOUT 0.019f" in lines and "cw_clk_rst CLK RST 3.0f" in lines
+    # READY is the logic's, so CLK's coupling to it is wire to VSS
+    assert "cw_clk CLK VSS 8.0f" in lines and "cw_csaout CSAOUT VSS" not in " ".join(lines)
 
 
 def test_command_fails_on_a_missing_file(tmp_path):

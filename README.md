@@ -54,14 +54,18 @@ Each leaf's extraction (capacitance only) is merged finger by finger into multi-
 
 ![Layout of csa_core](doc/csa_core.png)
 
-The whole channel is one hard macro, drawn by `layout/macro.py` (`make macro`) from the same leaves and the routed sequencer's GDS: 229.4 µm by 304.0 µm (69,730 µm²), against the plan's 250 µm by 250 µm.
-The core sits at the bottom, mirrored so that its bus faces a channel of Metal5 tracks; above the tracks stand the bias, the differentiator and the sequencer's strip in a row.
-IN comes in on TopMetal2 at the left edge, where the pore's pad is, straight over the core's input stage; VCM and IBIAS leave on Metal5 at the left edge, and OUT, PD, READY and CLK at the right.
+The whole channel is one hard macro, drawn by `layout/macro.py` (`make macro`) from the same leaves and the routed sequencer's GDS: 229.4 µm by 302.0 µm (69,271 µm²), against the plan's 250 µm by 250 µm.
+The core sits at the bottom, mirrored so that its bus faces a channel of Metal5 tracks; above the tracks stand the bias, the differentiator and the sequencer's strip in a row, the strip mirrored so that its pins face away from the differentiator.
+IN comes in on TopMetal2 at the left edge, where the pore's pad is, straight over the core's input stage; VCM and IBIAS leave on Metal5 at the left edge, and OUT and PD at the right.
+READY and CLK leave the sequencer at its pins' height straight to the right edge on Metal3 and take no track of the channel, PD's track lies by the core with the other logic lines, and OUT's is the top one, with nothing beside it on its way to the edge: the sequencer couples each clock edge into its own PD input (3.6 fF), and a PD track beside OUT's had put that edge on OUT (`doc/failures.rst`, Clock edges on OUT of the whole macro).
 VSS and VDD are TopMetal1 straps over the whole height at the left edge and DVSS and DVDD the logic's own at the right, so that macros abut in a column and the logic's supply currents return on straps of their own; the core's VSS line runs to its strap alone, so that no other block's current, and none of the logic's, flows in the line that ties the core's substrate (that line still carries the core's own current; a tie that carries none is open in `signoff/pending`).
 The substrate joins VSS and DVSS, so the extraction and the macro's schematic (`spice/lizard_ohm_macro.spice`) join them too.
 The script also writes the macro's LEF abstract (size, every port on its metal, every metal layer obstructed).
-Its configuration, `signoff/macro.toml`, runs DRC and LVS on the whole macro with the sequencer's kit cells, checks the LEF, and runs a step bench on the extracted macro at every corner as its one row, macro_function (its own bench, `benches/macro_step.sp`: the channel's four ±500 pA steps, but 10 µs apart from 68 µs after PD's release, once READY has risen, where the channel's start at 148 µs), and a planted fault that swaps the core's RST and BOOST lines, which LVS must catch; that bench simulates the sequencer from its routed netlist on the kit's cells, with the flow's wire capacitances, in place of its extracted transistors.
-`make wires` subtracts each leaf's own extraction from the macro's, and `spice/channel.spice` takes what is left on the nets between the leaves as its wire capacitances: about 15 fF on IN, 32 fF on CSAOUT and 20 fF on OUT, of which 12.8 fF couples OUT to PD and 12.9 fF CSAOUT to VCM.
+Its configuration, `signoff/macro.toml`, runs DRC and LVS on the whole macro with the sequencer's kit cells, checks the LEF, runs the macro's wake bench (`benches/macro_wake.sp`) on the extracted macro at every corner with ±1 nA of leakage, and plants a fault that swaps the core's RST and BOOST lines, which LVS must catch.
+The wake bench wakes the macro through its own sequencer, simulated from its routed netlist on the kit's cells with the flow's wire capacitances in place of its extracted transistors, with CLK from the kit's sg13g2_buf_1 through 1 kΩ running through the read, and reads OUT against the awake channel's own operating point, found first in the same run; its rows are macro_wakeup and macro_ready_valid, the wakeup and ready_valid rows on the whole macro.
+With +1 nA the run goes on with the channel's four ±500 pA steps, 10 µs apart from 56.5 µs after PD's release (the channel's start 148 µs after it), for the third row, macro_function.
+`make macro-wake` runs the same bench with CLK from a 2 ns source, outside CI.
+`make wires` subtracts each leaf's own extraction from the macro's, and `spice/channel.spice` takes what is left on the nets between the leaves as its wire capacitances: about 15 fF on IN, 32 fF on CSAOUT and 13 fF on OUT, of which 13.1 fF couples CSAOUT to VCM; every coupling of CLK to a channel net stays in the list, however small (3.6 fF to PD, 0.06 fF to BOOST and 0.03 fF to RST), and CLK is a port of the channel, which the transient benches drive with their clock.
 
 ![Layout of the macro](doc/lizard_ohm_macro.png)
 
@@ -83,6 +87,7 @@ The benches that start from an operating point (ac, psr, servo, loop_servo and t
 | ac | zt_mohm at 100 kHz, hp_khz, bw_mhz | AC at 100 pA, −3 dB points either side of 100 kHz |
 | noise | in_pa, and each block's share (csa_pa, servo_pa, feedback_resistor_pa and so on) | `.noise` at 100 pA, output density integrated from 1 to 100 kHz and divided by 10 MΩ; the shares are the RSS of the devices' own totals from a second `.noise` over the band |
 | wake | error_pa at ileak = ±1 nA, with boost_residual_pa, boost_step_pa, boost_lead_us, ready_us and ready_error_pa | transient with the sequencer in Icarus, PD released 20 ns after a CLK rising edge (pd_phase = 0.02, the phase at which BOOST falls latest), largest \|OUT − INN\| / 10 MΩ from 50 to 55 µs after the release; the boosted loop's residual over the last microsecond before BOOST's fall and the step that the fall makes, both input-referred; the time from BOOST's fall to the read; READY's time after the release and the largest error from READY's rise to the end of the read |
+| macro_wake | error_pa and ready_error_pa at ileak = ±1 nA, with between_edges_pa, against_inn_pa, boost_residual_pa, boost_step_pa, boost_lead_us and ready_us; zt_mohm with +1 nA | transient of the whole extracted macro, sequencer on the kit's cells, CLK from sg13g2_buf_1 through 1 kΩ and running through the read, PD released 5 ns after a CLK rising edge; \|OUT − OUT at the awake operating point\| / 10 MΩ from 50 to 55 µs after the release and from READY's rise, OUT 10 ns before each clock edge, OUT against INN; with +1 nA four ±500 pA steps from 61 µs |
 | psr | vdd_{1khz,10khz,100khz,1mhz}_na_v, the same from VSS, CSAOUT's gain in dB and the charge coupling into IN in fF | AC at 100 pA on the channel's VDD pin alone (the bias leg, the column reference and VCM stay on their own supplies), then on its VSS pin alone against the bench's ground; \|OUT/VDD\| / 10 MΩ in nA/V |
 | supply_step (outside CI) | error_pa, rise_error_pa, fall_error_pa | transient at tt: a 10 mV step with 1 µs edges on the channel's VDD pin at 150 µs, down again at 190 µs; largest \|OUT − its line over the 5 µs before the edge\| / 10 MΩ over the 20 µs after each edge, and what is left at the end of them (rise_settled_pa, fall_settled_pa) |
 | pd, active | idd_na (with the logic's own logic_na), power_mw | transients, averaged over 10 to 20 µs in power-down with the routed sequencer on standard-cell transistors and CLK running, and 58 to 68 µs after the release |
@@ -93,7 +98,8 @@ The benches that start from an operating point (ac, psr, servo, loop_servo and t
 | seq_bench, seq_reset | failures | command: the sequencer's testbench and reset test in Icarus |
 | flow | setup_slack_ns, hold_slack_ns, violations | command: OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the router's DRC report |
 
-The wake error is read against INN, the differentiator's virtual ground, because the awake channel's own OUT sits at INN: C_d blocks the DC, and R_f carries only the OTA's gate current.
+The channel's wake bench reads OUT against INN, the differentiator's virtual ground, where the awake channel's OUT sits at DC (C_d blocks the DC, and R_f carries only the OTA's gate current), because the co-simulated sequencer takes part in one analysis only and the run can't find the awake operating point itself.
+INN moves during the read too, so the macro's wake bench, whose sequencer is on transistors, reads OUT against the awake operating point and prints the read against INN beside it.
 
 ## Ports
 
