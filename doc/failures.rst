@@ -407,3 +407,7 @@ What was changed, each against the bench's figures as they were:
 Tried and dropped: the channel's step bench with its steps 10 us apart from 70 us (as the macro's) read the fourth step 2 % higher than with steps 20 us apart, so the bench keeps its timeline; the servo's range swept in 200 pA steps saved a fifth of the sweep and read 4.011 in place of 4.032 nA at ss_cold; a sweep in 500 pA steps to 3 nA and 100 pA beyond took twice as long at ss_cold.
 CI's runs: 1964 s and 227.9 CPU-minutes at commit 892b84c (step limits, fits and floor), 1419 s and 174.2 CPU-minutes at commit 6319f2a (noopiter), 1223 s and 146.8 CPU-minutes at commit f039318 (the servo under KLU, the macro under 10 ns), 1227 s and 145.2 CPU-minutes at commit ee8b069 (the same benches, after the KLU trial of the ac, psr and loop_diff benches was undone), and 1222 s and 144.0 CPU-minutes at commit 78c4799 (the benches' operating-point options in one include), each ending in SIGNOFF PASS for all five configurations; in the last, every figure of the channel matched the run at 892b84c to 4e-5, and the macro's steps read within 0.01 % of CI's run at 6319f2a.
 144 to 147 CPU-minutes is under the bound by 2 to 4 %; the macro's step (about 9 CPU-minutes a corner) and the wake bench (24 runs of about 70 s) are the largest items left.
+
+The macro's wake bench added eight runs of the whole macro with its sequencer on transistors, which take about nine times as long for each microsecond as the channel's co-simulated runs; a 50 ns step limit, which would have saved a quarter to a third, stopped at clock edges (above, "The macro's wake bench stops at a clock edge").
+The macro's step bench was folded into the wake bench's runs with +1 nA, which go on with the four steps after the read, so that its four runs of 105 us went; in scratch runs on the machine of CI's run at commit 229776d the macro's benches took 50 CPU-minutes against 27 before.
+That run, with all five configurations, took 1000 s and 117.7 CPU-minutes on that machine; the same code has not been run on the slower machine of the earlier runs, where, scaled by the earlier figures, it would come near or over the 150-minute bound.

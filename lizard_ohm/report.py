@@ -52,7 +52,8 @@ def caption(run):
             "extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model "
             "row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed "
             "layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in "
-            "signoff/lizard_ohm.toml. The step on the whole extracted macro is the row of signoff/macro.toml, outside this table.")
+            "signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, "
+            "outside this table.")
 
 
 def main(argv):

@@ -41,7 +41,7 @@ While RST is high both integral pairs are diverted to VCM, so C_s holds, and thr
 The wake-up sequencer (`rtl/wake_seq.sv`) counts clock edges after PD's release in an eight-state Johnson ring of four flip-flops, whose first two are the release's two-flop synchroniser, and a stage count of three that steps once a turn of the ring; RST falls 5 edges, BOOST 48 and READY rises 49 edges after the release, each decoded where only one input of its decode changes, so that none glitches.
 PD is asynchronous, so at 1 MHz BOOST falls 47 to 48 µs and READY rises 48 to 49 µs after the release, by its phase against CLK; at the latest phase BOOST's fall and its transient are over 2 µs before the wakeup rows read OUT, and the 1 µs before READY rises outlasts that transient, so OUT is valid from READY's rise.
 PD sets RST and BOOST at once and resets every flip-flop, and one OR gate, the only cell on CLK, holds the clock high while PD or READY is high, so that nothing switches in power-down (`doc/power_down.rst`).
-The benches co-simulate it in Icarus through ngspice's d_cosim, and its outputs reach the channel through bridges with 1 ns edges; the pd bench instead carries its routed netlist on the kit's standard-cell transistors, so that the power-down current includes the logic's.
+The benches co-simulate it in Icarus through ngspice's d_cosim, and its outputs reach the channel through bridges with 1 ns edges; the pd bench instead carries its routed netlist on the kit's standard-cell transistors, so that the power-down current includes the logic's, and so does the macro's wake bench, so that the clock's edges reach the analog blocks as they do on the chip.
 `flow/run` (`make flow`) takes it through OpenROAD-flow-scripts on sg13g2_stdcell at 100 MHz in a strip of 36 µm by 60 µm, with the smallest size of each cell, no clock tree and no port buffers, and with its Metal1 rails on Metal4 straps of its own that end as pins DVDD and DVSS, in place of the stock TopMetal grid.
 Its self-checking testbench and its reset test from an unknown state are in `tests/rtl/`.
 
@@ -120,45 +120,46 @@ Hold PD high until the supply, the bias and the clock are valid.
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit f039318. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The step on the whole extracted macro is the row of signoff/macro.toml, outside this table.
+Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit 229776d. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
 | Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.143 | MOhm | tt | 10.023 | 10.143 | met | extracted leaves |
 | Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.204 | MOhm | ss_hot | 9.0745 | 11.204 | met | extracted leaves |
-| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | met | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3938 | MHz | ss_hot | 1.3938 | 1.9958 | met | extracted leaves |
 | Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | met | extracted leaves |
 | Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.145 | MOhm | ss_hot | 9.1456 | 11.145 | met | extracted leaves |
 | Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7963 | kHz | ss_hot | 3.7963 | 5.0313 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1999 | pA | ff_hot ileak=-1n | 0.18595 | 3.1999 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9089 | pA | tt ileak=1n sample 7 | 0.75794 | 5.9089 | met | extracted leaves |
-| Supply current in power-down | at most 500 | 212.24 | nA | ff_hot | 7.0673 | 212.24 | met on the schematic | extracted leaves, logic as cells |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.226 | pA | ff_hot ileak=-1n | 0.19011 | 3.226 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9359 | pA | tt ileak=1n sample 7 | 0.75555 | 5.9359 | met | extracted leaves |
+| Supply current in power-down | at most 500 | 212.31 | nA | ff_hot | 7.098 | 212.31 | met on the schematic | extracted leaves, logic as cells |
 | Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met | extracted leaves |
-| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.919 | 36.982 | met | extracted leaves |
+| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.92 | 36.982 | met | extracted leaves |
 | Servo standing current under mismatch | at most 50 | 30 | pA | tt sample 19 | 11.327 | 30 | met | extracted leaves |
 | Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met | extracted leaves |
-| CSA loop phase margin, reset open and closed | at least 50 | 66.177 | deg | ff_hot rst=1 | 66.177 | 68.739 | met | extracted leaves |
-| Differentiator loop phase margin | at least 50 | 90.4 | deg | ss_hot | 90.4 | 93.848 | met | extracted leaves |
+| CSA loop phase margin, reset open and closed | at least 50 | 66.241 | deg | ff_hot rst=1 | 66.241 | 68.799 | met | extracted leaves |
+| Differentiator loop phase margin | at least 50 | 90.421 | deg | ss_hot | 90.421 | 93.869 | met | extracted leaves |
 | Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.903 | deg | ff_hot boost=1 idc=100p | 50.903 | 78.218 | met | extracted leaves |
 | Untrimmed input-node offset, error in the pore bias | no limit | 0.56206 | mV | tt, sigma of 20 samples | 0.56206 | 0.56206 | measured (stretch) | extracted leaves |
-| Model -3 dB bandwidth against the transistors | at most 10 | 1.5471 | % | ff_hot | 0.61826 | 1.5471 | met | model and extracted leaves |
+| Model -3 dB bandwidth against the transistors | at most 10 | 1.5399 | % | ff_hot | 0.61235 | 1.5399 | met | model and extracted leaves |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 4.5784 | ns | tt | 4.5784 | 4.5784 | met | routed layout |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1309 | ns | tt | 0.1309 | 0.1309 | met | routed layout |
 | Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
 | Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | missed (stretch) | extracted leaves |
-| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | missed (stretch) | extracted leaves |
-| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1999 | pA | ff_hot ileak=-1n | 0.40289 | 3.1999 | met | extracted leaves, the project's own row |
-| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.7999 | nA/V | ff_hot | 0.28948 | 0.7999 | met | extracted leaves, the project's own row |
+| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3938 | MHz | ss_hot | 1.3938 | 1.9958 | missed (stretch) | extracted leaves |
+| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.226 | pA | ff_hot ileak=-1n | 0.40313 | 3.226 | met | extracted leaves, the project's own row |
+| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.79995 | nA/V | ff_hot | 0.28955 | 0.79995 | met | extracted leaves, the project's own row |
 <!-- end of results -->
 
 The rows still open are listed with their reasons in `signoff/pending`.
 Every row is met at every corner with the core, the differentiator and the bias simulated from their extractions and the wires from the macro's, and the three planted faults of the channel and those of the drawn core, the differentiator and the macro are caught; signoff's status words no longer say 'schematic' except in the pd row, whose sequencer cells are the kit's netlists.
-The wake-up is read at the latest phase of PD's release; its worst figures, 3.20 pA (ff_hot) and 5.91 pA under mismatch (tt, +1 nA, sample 7), are under the 10 pA that the design allows itself, half the row's limit; under mismatch it read 8.29 pA at commit 6ed43cb, with the differentiator from its schematic, and the samples are now drawn on the extracted and merged leaves, a different netlist.
+The wake-up is read at the latest phase of PD's release; its worst figures, 3.23 pA (ff_hot) and 5.94 pA under mismatch (tt, +1 nA, sample 7), are under the 10 pA that the design allows itself, half the row's limit; under mismatch it read 8.29 pA at commit 6ed43cb, with the differentiator from its schematic, and the samples are now drawn on the extracted and merged leaves, a different netlist.
+On the whole extracted macro, with its sequencer on the kit's cells and CLK from a kit buffer running through the read, the wake-up reads 0.75 to 3.10 pA against the awake operating point and 0.82 to 3.23 pA from READY's rise, worst at ss_cold with −1 nA (rows macro_wakeup and macro_ready_valid of `signoff/macro.toml`, CI's run at commit 229776d); before the macro kept the clock off OUT it read 20.9 pA at tt.
 The power-down current is 212 nA at ff_hot, under half its limit, with the sequencer's seven flip-flops leaking most of the logic's 97 nA, and the servo loop's margin with BOOST high is 50.9° at ff_hot with 100 pA, 0.9° over its row.
-The step on the whole extracted macro, the one row of `signoff/macro.toml` (macro_function, 7.5 to 12.5 MΩ), read 9.04 to 11.32 MΩ over the corners and the four steps, 11.32 MΩ at worst at ss_hot, in CI's run at commit f039318 below.
-The input-referred gain from the channel's VDD pin is at most 0.80 nA/V at 100 kHz; from its VSS pin it is 125 to 149 nA/V (CI's run at commit f039318), which no row judges yet (`doc/datasheet.md`, Supply rejection). A 10 mV step with 1 µs edges on the VDD pin reads 10.4 pA at tt (`make supply-step` at commit 86ba89c, outside CI).
+The step on the whole extracted macro (macro_function, 7.5 to 12.5 MΩ), now on +1 nA of leakage after the wake-up read, read 9.03 to 11.08 MΩ over the corners and the four steps, 11.08 MΩ at worst at ss_hot, in CI's run at commit 229776d; on 100 pA of DC in its own bench it had read 9.04 to 11.32 MΩ at commit f039318.
+The input-referred gain from the channel's VDD pin is at most 0.80 nA/V at 100 kHz; from its VSS pin it is 125 to 149 nA/V (CI's run at commit 229776d), which no row judges yet (`doc/datasheet.md`, Supply rejection). A 10 mV step with 1 µs edges on the VDD pin reads 10.4 pA at tt (`make supply-step` at commit 86ba89c, outside CI).
 The servo's and the CSA's loop benches add a 1 pS shunt from every node to ground at ±3 nA and with RST high, where the drawn core's operating point did not converge without it under KLU; the servo loop bench has run without KLU since, and its shunt was kept as it was chosen (`doc/failures.rst`).
 
 The noise by block is in `doc/noise.rst`, the wake-up over the leakage range and the phase of PD's release in `doc/wake_sweep.rst`, and each block's shortest bench at the crossings of the specification's ranges in `doc/crossings.rst`.
@@ -179,7 +180,7 @@ make test                                                   # the measurement te
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep`, `make supply-step` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
-`.ci/run` on a clean clone with an empty HOME at commit 78c4799, with all five configurations at once, took 1222 s of wall time on 8 cores and 144.0 minutes of CPU time, and ended in SIGNOFF PASS for bias, csa_core, differentiator, the channel and the macro, with every planted fault caught and every figure as in the run at commit f039318 that the table above comes from (the benches are the same; 1223 s and 146.8 CPU-minutes there). The same work had taken 1189 s and 138.3 CPU-minutes at commit 80ec830 on an earlier machine, and 2234 s and 263.3 CPU-minutes at commit 074af66 on this one, before the benches were made cheaper without moving their figures (`doc/failures.rst`, CI's time).
+`.ci/run` on a clean clone with an empty HOME at commit 229776d, with all five configurations at once, took 1000 s of wall time on 8 cores and 117.7 minutes of CPU time, and ended in SIGNOFF PASS for bias, csa_core, differentiator, the channel and the macro, with every planted fault caught; the tables above come from that run. The macro's wake bench, eight runs of the whole macro of which four carry the steps, took the place of its step bench's four runs and costs about 23 CPU-minutes more on this machine (scratch runs: 50 against 27); at commit 78c4799 the same five configurations without it took 1222 s and 144.0 CPU-minutes on a slower machine (`doc/failures.rst`, CI's time).
 
 ## Layout of the repository
 

@@ -18,7 +18,7 @@ The README explains each block and how the benches drive it.
 | VCM | analog in | Reference, 0.65 V: pore bias, amplifier inputs, servo target |
 | IBIAS | analog in | 5 µA sunk by the channel from the column's PMOS bias leg; cut in power-down |
 | PD | digital in | Power-down, active high, asynchronous |
-| CLK | digital in | Sequencer clock, 1 MHz for the wake-up timing below |
+| CLK | digital in | Sequencer clock, 1 MHz for the wake-up timing below; it may keep running after READY rises, and may come from a kit standard cell (sg13g2_buf_1 through 1 kΩ in the benches) |
 | READY | digital out | Rises one clock cycle after BOOST's fall, 48 to 49 µs after PD's release at 1 MHz; OUT is valid from its rise |
 | VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V; the analog blocks' supply |
 | DVDD, DVSS | supply | The sequencer's own supply, at VDD's level; DVSS meets VSS through the substrate |
@@ -40,47 +40,62 @@ When PD falls, the sequencer counts CLK edges after its two-flop synchroniser:
 
 The range of each time is the phase of PD's fall within the clock period; PD is asynchronous.
 The counts are set for a 1 MHz clock, because the boosted servo needs about 40 µs to settle a 1 nA leakage; the logic itself is timed at 100 MHz.
-BOOST's fall leaves a spike at OUT of some tens of pA input-referred that is over within about 1 µs, and a settled step of a few pA, so READY rises one cycle later, and at the latest phase both lie before the read: in the sign-off run of commit 86ba89c BOOST fell 2.02 µs before the read and READY rose 48.98 µs after the release at every corner, and OUT stayed within 3.1 pA from READY's rise to the end of the read (the project's own row ready_valid).
+BOOST's fall leaves a spike at OUT of some tens of pA input-referred that is over within about 1 µs, and a settled step of a few pA, so READY rises one cycle later, and at the latest phase both lie before the read: in CI's run at commit 229776d BOOST fell 2.02 µs before the read and READY rose 48.98 µs after the release at every corner, and OUT stayed within 3.23 pA from READY's rise to the end of the read, both in the channel's wake bench (the project's own row ready_valid) and on the whole macro with CLK running (macro_ready_valid, below).
 The wake bench releases PD at that latest phase, 20 ns after a CLK rising edge; `make wake-sweep` repeats it over the phase and over the leakage (`wake_sweep.rst`).
 The gear shift moves no static current, so the error that it leaves does not grow with the leakage.
-The figure below is the wake bench at tt from CI's run at commit f039318 (all leaves extracted), as OUT less INN (the differentiator's virtual ground, where the awake channel's OUT sits) divided by 10 MΩ; the spikes before 5 µs are the reset, and the one near 48 µs is BOOST's fall.
+The figure below is the channel's wake bench at tt from CI's run at commit 229776d (all leaves extracted), as OUT less INN (the differentiator's virtual ground, where the awake channel's OUT sits) divided by 10 MΩ; the spikes before 5 µs are the reset, and the one near 48 µs is BOOST's fall.
 
 ![Wake-up at typical with ±1 nA of leakage](wakeup.png)
+
+CLK keeps running through the read, as it does in an array, where a column shares one clock among channels that are still waking; the sequencer's own clock stops at READY, but its input keeps switching.
+The macro's wake bench runs the whole extracted macro with its sequencer on the kit's cells, CLK from sg13g2_buf_1 through 1 kΩ and PD released 5 ns after a rising edge, and reads OUT against the awake channel's own operating point at the same corner and leakage.
+In CI's run at commit 229776d (extracted macro):
+
+| Corner | Error at 50 to 55 µs, +1 / −1 nA (pA) | From READY's rise (pA) | 10 ns before each clock edge (pA) |
+|---|---|---|---|
+| tt | 1.28 / 1.05 | 1.28 / 1.07 | 0.54 / 0.30 |
+| ss_cold | 1.09 / 3.10 | 1.15 / 3.23 | 0.58 / 2.48 |
+| ss_hot | 2.16 / 0.75 | 2.23 / 0.82 | 1.54 / 0.13 |
+| ff_hot | 2.41 / 2.25 | 2.85 / 2.77 | 1.62 / 1.46 |
+
+The first column less the last bounds what the clock's edges add at OUT: at most 0.8 pA.
+Before the macro's layout kept CLK and the PD track away from C_d and OUT, the same bench read 20.9 pA at tt (`failures.rst`, Clock edges on OUT of the whole macro).
+`make macro-wake` runs the bench with CLK from a 2 ns source instead, outside CI: at commit 229776d it read 0.19 to 2.55 pA at 50 to 55 µs and 0.37 to 2.84 pA from READY's rise, worst at ss_cold with −1 nA, under the buffer's figures at every corner, so the port needs no particular edge rate.
 
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit f039318. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The step on the whole extracted macro is the row of signoff/macro.toml, outside this table.
+Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit 229776d. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
 | Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.143 | MOhm | tt | 10.023 | 10.143 | met | extracted leaves |
 | Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.204 | MOhm | ss_hot | 9.0745 | 11.204 | met | extracted leaves |
-| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | met | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3938 | MHz | ss_hot | 1.3938 | 1.9958 | met | extracted leaves |
 | Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | met | extracted leaves |
 | Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.145 | MOhm | ss_hot | 9.1456 | 11.145 | met | extracted leaves |
 | Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7963 | kHz | ss_hot | 3.7963 | 5.0313 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1999 | pA | ff_hot ileak=-1n | 0.18595 | 3.1999 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9089 | pA | tt ileak=1n sample 7 | 0.75794 | 5.9089 | met | extracted leaves |
-| Supply current in power-down | at most 500 | 212.24 | nA | ff_hot | 7.0673 | 212.24 | met on the schematic | extracted leaves, logic as cells |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.226 | pA | ff_hot ileak=-1n | 0.19011 | 3.226 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9359 | pA | tt ileak=1n sample 7 | 0.75555 | 5.9359 | met | extracted leaves |
+| Supply current in power-down | at most 500 | 212.31 | nA | ff_hot | 7.098 | 212.31 | met on the schematic | extracted leaves, logic as cells |
 | Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met | extracted leaves |
-| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.919 | 36.982 | met | extracted leaves |
+| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.92 | 36.982 | met | extracted leaves |
 | Servo standing current under mismatch | at most 50 | 30 | pA | tt sample 19 | 11.327 | 30 | met | extracted leaves |
 | Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met | extracted leaves |
-| CSA loop phase margin, reset open and closed | at least 50 | 66.177 | deg | ff_hot rst=1 | 66.177 | 68.739 | met | extracted leaves |
-| Differentiator loop phase margin | at least 50 | 90.4 | deg | ss_hot | 90.4 | 93.848 | met | extracted leaves |
+| CSA loop phase margin, reset open and closed | at least 50 | 66.241 | deg | ff_hot rst=1 | 66.241 | 68.799 | met | extracted leaves |
+| Differentiator loop phase margin | at least 50 | 90.421 | deg | ss_hot | 90.421 | 93.869 | met | extracted leaves |
 | Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.903 | deg | ff_hot boost=1 idc=100p | 50.903 | 78.218 | met | extracted leaves |
 | Untrimmed input-node offset, error in the pore bias | no limit | 0.56206 | mV | tt, sigma of 20 samples | 0.56206 | 0.56206 | measured (stretch) | extracted leaves |
-| Model -3 dB bandwidth against the transistors | at most 10 | 1.5471 | % | ff_hot | 0.61826 | 1.5471 | met | model and extracted leaves |
+| Model -3 dB bandwidth against the transistors | at most 10 | 1.5399 | % | ff_hot | 0.61235 | 1.5399 | met | model and extracted leaves |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 4.5784 | ns | tt | 4.5784 | 4.5784 | met | routed layout |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1309 | ns | tt | 0.1309 | 0.1309 | met | routed layout |
 | Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
 | Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | missed (stretch) | extracted leaves |
-| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3939 | MHz | ss_hot | 1.3939 | 1.996 | missed (stretch) | extracted leaves |
-| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.1999 | pA | ff_hot ileak=-1n | 0.40289 | 3.1999 | met | extracted leaves, the project's own row |
-| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.7999 | nA/V | ff_hot | 0.28948 | 0.7999 | met | extracted leaves, the project's own row |
+| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3938 | MHz | ss_hot | 1.3938 | 1.9958 | missed (stretch) | extracted leaves |
+| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.226 | pA | ff_hot ileak=-1n | 0.40313 | 3.226 | met | extracted leaves, the project's own row |
+| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.79995 | nA/V | ff_hot | 0.28955 | 0.79995 | met | extracted leaves, the project's own row |
 <!-- end of results -->
 
 The drawn core's own row, the CSA's phase margin on csa_core alone from its extraction, is judged in a configuration of its own, which also requires its DRC and LVS to be clean; it read 65.61° at worst (ff_hot, RST high) in `signoff run signoff/csa_core.toml` at commit 86ba89c, which ended in SIGNOFF PASS.
@@ -203,15 +218,17 @@ The drawn core (the CSA, the servo, C_int and the reset switch) is 208.9 µm by 
 
 ![Layout of csa_core](csa_core.png)
 
-The channel is one hard macro, `lizard_ohm_macro`, 229.4 µm by 304.0 µm (69,730 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
-Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and runs the four ±500 pA steps on the extracted macro at every corner, 10 µs apart from 68 µs after PD's release.
-In CI's run at commit f039318 the macro's transimpedance read 9.04 to 11.32 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.32 MΩ at worst at ss_hot, from the extracted macro.
+The channel is one hard macro, `lizard_ohm_macro`, 229.4 µm by 302.0 µm (69,271 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
+Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and runs the macro's wake bench on the extracted macro at every corner (above), whose runs with +1 nA go on with the four ±500 pA steps, 10 µs apart from 56.5 µs after PD's release.
+In CI's run at commit 229776d the macro's transimpedance read 9.03 to 11.08 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.08 MΩ at worst at ss_hot, and its wake-up 3.10 pA and from READY's rise 3.23 pA at worst (rows macro_wakeup and macro_ready_valid, at most 20 pA), both at ss_cold with −1 nA.
+The sequencer's strip is mirrored so that its pins face away from the differentiator, and READY and CLK leave it straight to the right edge; the PD pin's track lies by the core and OUT's is the channel's top track, because the sequencer couples each clock edge into its own PD input.
 
 | Pins | Edge | Layer |
 |---|---|---|
 | IN | left, level with the core's input stage | TopMetal2 |
 | VCM, IBIAS | left, in the channel between the core and the top row | Metal5 |
-| OUT, PD, READY, CLK | right, in the same channel | Metal5 |
+| OUT, PD | right, in the same channel | Metal5 |
+| READY, CLK | right, level with the sequencer's pins, away from the channel | Metal3 |
 | VSS, VDD | left, straps over the whole height | TopMetal1 |
 | DVSS, DVDD | right, straps over the whole height | TopMetal1 |
 
