@@ -72,8 +72,8 @@ def _wake_times(folder):
     return release, boost_fall, ready_rise, read_from, read_to
 
 
-def wake(folder):
-    time, out, reference = measure.read_table(folder / "wake.txt", 3).T
+def _wake_figures(folder, time, out, reference):
+    """The wake-up's figures, OUT read against a reference (a column of the run or the awake value)"""
     release, boost_fall, ready_rise, read_from, read_to = _wake_times(folder)
     error = measure.settling_error(time, out, reference, read_from, read_to, Z_T)
     # the parts of the error: what the boosted loop left, and the step that BOOST's fall makes at IN
@@ -86,6 +86,11 @@ def wake(folder):
             "ready_error_pa": at_ready * 1e12}
 
 
+def wake(folder):
+    time, out, reference = measure.read_table(folder / "wake.txt", 3).T
+    return _wake_figures(folder, time, out, reference)
+
+
 def macro_wake(folder):
     """OUT against the awake channel's own operating point (same corner and leakage, RST and BOOST low), and
     the steps' transimpedance where the run went on to them (edges.txt)"""
@@ -93,22 +98,13 @@ def macro_wake(folder):
     awake, rst, boost = measure.read_table_row(folder / "awake.txt", 3)
     if max(rst, boost) > AWAKE_LOGIC * clock.max():
         raise measure.MeasureError(f"RST ({rst:g} V) or BOOST ({boost:g} V) is not low in the awake operating point")
-    release, boost_fall, ready_rise, read_from, read_to = _wake_times(folder)
-    reference = np.full_like(out, awake)
-    error = measure.settling_error(time, out, reference, read_from, read_to, Z_T)
-    at_ready = measure.settling_error(time, out, reference, ready_rise, read_to, Z_T)
-    # the parts of the error: OUT just before each clock edge, clear of what the edge itself couples in; what
-    # the boosted loop left, and the step that BOOST's fall makes; and OUT against INN, as the channel's own
-    # wake bench reads it
+    figures = _wake_figures(folder, time, out, np.full_like(out, awake))
+    # OUT just before each clock edge, clear of what the edge itself couples in, and OUT against INN, as the
+    # channel's own wake bench reads it
+    _, _, _, read_from, read_to = _wake_times(folder)
     edges = measure.crossings(time, clock, clock.max() / 2, read_from, read_to)
-    between_edges = measure.error_before_edges(time, out, awake, edges, CLOCK_LEAD, Z_T)
-    residual = measure.window_mean(time, out - awake, boost_fall - 1e-6, boost_fall - 0.1e-6) / Z_T
-    shift = measure.step_size(time, out, boost_fall, before=(-2e-6, -0.1e-6), after=(0.5e-6, 1.5e-6)) / Z_T
-    against_inn = measure.settling_error(time, out, inn, read_from, read_to, Z_T)
-    figures = {"error_pa": error * 1e12, "ready_error_pa": at_ready * 1e12, "between_edges_pa": between_edges * 1e12,
-               "boost_residual_pa": residual * 1e12, "boost_step_pa": shift * 1e12,
-               "against_inn_pa": against_inn * 1e12, "boost_lead_us": (read_from - boost_fall) * 1e6,
-               "ready_us": (ready_rise - release) * 1e6}
+    figures["between_edges_pa"] = measure.error_before_edges(time, out, awake, edges, CLOCK_LEAD, Z_T) * 1e12
+    figures["against_inn_pa"] = measure.settling_error(time, out, inn, read_from, read_to, Z_T) * 1e12
     if (folder / "edges.txt").exists():
         figures |= _steps(time, out, folder / "edges.txt")
     return figures
