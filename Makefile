@@ -108,10 +108,12 @@ wake-sweep: all
 	    signoff sim $(CONFIG) wake --corner $$corner --samples 0 --at ileak=-1n,1n --at pd_phase=$(PD_PHASES); \
 	done 2>&1 | tee -a build/wake_sweep.log
 
-# outside CI: the whole macro's wake-up with CLK from a 2 ns source in place of the kit's buffer
+# outside CI: the whole macro's wake-up with CLK from a 2 ns source in place of the kit's buffer, and at
+# leakages between the rows' own at typical
 macro-wake: all
 	mkdir -p build
 	signoff sim signoff/macro.toml macro_wake --at clock_buffer=0 2>&1 | tee build/macro_wake.log
+	signoff sim signoff/macro.toml macro_wake --corner tt --at ileak=-0.3n,0,0.3n 2>&1 | tee -a build/macro_wake.log
 
 # outside CI: a 10 mV step with 1 us edges on the channel's VDD pin at typical
 supply-step: all

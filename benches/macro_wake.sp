@@ -58,9 +58,10 @@ set wr_singlescale numdgt=15
 wrdata wake.txt v(out) v(xmacro.xdifferentiator_inn) v(clk)
 let half_supply = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran release when v(pd)=$&half_supply fall=1
+meas tran rst_fall when v(xmacro.rst)=$&half_supply fall=1 td=$&release
 meas tran boost_fall when v(xmacro.boost)=$&half_supply fall=1 td=$&release
 meas tran ready_rise when v(ready)=$&half_supply rise=1 td=$&release
-echo "$&release 0 $&boost_fall $&ready_rise" > timing.txt
+echo "$&release $&rst_fall $&boost_fall $&ready_rise" > timing.txt
 if t_stop > 60e-6
     echo "61.01e-6 500e-12 71.01e-6 -500e-12 81.01e-6 -500e-12 91.01e-6 500e-12" > edges.txt
 end

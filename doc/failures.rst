@@ -356,12 +356,12 @@ Under gear with the truncation-error factor trtol at 1 in place of 7 the macro's
 Clock edges on OUT of the whole macro
 -------------------------------------
 
-The wake-up on the whole extracted macro, with the sequencer on its cells and CLK running through the read, read 20.9 pA at tt with +1 nA against the 20 pA of the wakeup row (macro_wake bench, CLK from sg13g2_buf_1 through 1 kOhm), and 25.4 pA from READY's rise; OUT just before each clock edge was within 0.62 pA, so the excess was a spike at each edge.
+The wake-up on the whole extracted macro, with the sequencer on its cells and CLK running through the read, read 20.9 pA at tt with +1 nA against the 20 pA of the wakeup row (macro_wake bench, CLK from sg13g2_buf_1 through 1 kOhm, scratch run on the extracted macro of commit 6e017d0), and 25.4 pA from READY's rise; OUT just before each clock edge was within 0.62 pA, so the excess was a spike at each edge.
 Two paths carried it.
 The sequencer's pins faced the differentiator, and CLK's riser ran 1.4 um from its edge: the extraction held 0.19 fF from CLK to CSAOUT (C_d's bottom plate) and 0.026 fF to INN, and each edge's charge reached OUT through C_d and C_f.
-With the sequencer mirrored, so that its pins face away, those couplings left the extraction, but the bench still read 14.0 pA: the sequencer couples each clock edge into its own PD input (3.6 fF, inside its routed strip), and the PD pin's track ran beside OUT's to the right edge (12.8 fF).
+With the sequencer mirrored, so that its pins face away, those couplings left the extraction, but the bench still read 14.0 pA (scratch run on a drawing that was not committed): the sequencer couples each clock edge into its own PD input (3.6 fF, inside its routed strip), and the PD pin's track ran beside OUT's to the right edge (12.8 fF).
 The spike on OUT peaked at the edge itself.
-READY and CLK now leave the mirrored sequencer at their pins' height straight to the macro's right edge on Metal3 and take no track of the channel, and PD's track lies by the core with the other logic lines while OUT's is the top one, where nothing runs beside it to the edge (OUT to PD 0.06 fF); the bench then read 1.28 pA at tt, 0.53 pA of it before the edges.
+READY and CLK now leave the mirrored sequencer at their pins' height straight to the macro's right edge on Metal3 and take no track of the channel, and PD's track lies by the core with the other logic lines while OUT's is the top one, where nothing runs beside it to the edge (OUT to PD 0.06 fF); the bench then read 1.28 pA at tt, 0.53 pA of it before the edges (CI's run at commit 229776d).
 The channel's own benches had not seen it: the wire list sent every coupling to CLK to VSS, and the wake bench co-simulates the sequencer, so CLK reached no analog node; the macro's step bench fitted lines over microseconds.
 The wire list now keeps every coupling of CLK to a channel net, however small, and CLK is a port of the channel.
 
@@ -371,7 +371,10 @@ The macro's wake bench stops at a clock edge
 The macro's wake bench takes about nine times as long as the channel's for each microsecond, so a 50 ns step limit was tried first, as in the channel's transient benches: it took a quarter to a third fewer time points at tt, but the run stopped with 'timestep too small' at the start of a clock edge at ss_cold, and with a truncation-error factor of 3 at tt and ss_hot as well; a factor of 7 and trap integration stopped sooner, 20 ns stopped at ss_cold, breakpoints 20 ns ahead of each clock edge stopped too, and breakpoints 5 ns ahead passed at ss_cold but cost as much as the 10 ns limit.
 The sequencer's cells alone stopped the same way at ss_cold even under 10 ns, and passed with a shunt of 1 fS or more from every node to ground (not with 0.1 fS): their stacks leave inner nodes with next to no conductance of their own.
 On the whole macro at 50 ns and trtol = 1 a 1 fS shunt passed at ss_cold with -1 nA but not at ss_hot, nor at ss_cold with +1 nA, and with the shunt and a gmin of 0.1 pS in the transient as well as in the operating point the run stopped at ss_cold with +1 nA at 10 ns too.
-The bench keeps the macro's step recipe (gear, trtol = 1, a 10 ns step limit, the default gmin in the transient), under which every corner and both leakages ran to the end (scratch runs), and takes the operating point under the operating-point benches' gmin.
+The bench kept the macro's step recipe (gear, trtol = 1, a 10 ns step limit, the default gmin in the transient), under which every corner and both leakages ran to the end (CI's run at commit 229776d), and took the operating point first, under the operating-point benches' gmin.
+A sweep of the leakage at tt outside CI then stopped at 0 and +0.3 nA: at clock edges 28.5 and 35 us into the run, and once in the transient's own starting point, which the operating point's options (noopiter) still governed.
+With 1 fS from every node to ground (0.65 fA at IN) and the operating point after the transient, -0.3, 0 and +0.3 nA all ran to the end and read 1.19, 1.32 and 1.15 pA (scratch runs at tt), but that recipe stopped at ss_hot with +1 nA, 46 us into the run, where CI's had passed.
+No recipe tried has run every case, so the bench keeps the one under which CI's rows ran, and the sweep's stops are open in ``signoff/pending``; the stops come at clock edges, 0.5 to 0.8 ns into the source's edge, which suggests the kit cells' stiff nodes (the PD pin sees each clock edge through 3.6 fF behind 1 kOhm), but this was not shown.
 Where both gmins ran, at ss_cold with a shunt, the wake-up error read the same to 0.001 pA.
 At a clock edge the macro's time points also lay closer than the nine figures that wrdata prints, so that one time was written three times with different values, which the post refuses; the bench writes fifteen figures.
 

@@ -64,7 +64,7 @@ The script also writes the macro's LEF abstract (size, every port on its metal, 
 Its configuration, `signoff/macro.toml`, runs DRC and LVS on the whole macro with the sequencer's kit cells, checks the LEF, runs the macro's wake bench (`benches/macro_wake.sp`) on the extracted macro at every corner with ±1 nA of leakage, and plants a fault that swaps the core's RST and BOOST lines, which LVS must catch.
 The wake bench wakes the macro through its own sequencer, simulated from its routed netlist on the kit's cells with the flow's wire capacitances in place of its extracted transistors, with CLK from the kit's sg13g2_buf_1 through 1 kΩ running through the read, and reads OUT against the awake channel's own operating point, found first in the same run; its rows are macro_wakeup and macro_ready_valid, the wakeup and ready_valid rows on the whole macro.
 With +1 nA the run goes on with the channel's four ±500 pA steps, 10 µs apart from 56.5 µs after PD's release (the channel's start 148 µs after it), for the third row, macro_function.
-`make macro-wake` runs the same bench with CLK from a 2 ns source, outside CI.
+`make macro-wake` runs the same bench with CLK from a 2 ns source, outside CI, and at tt with −0.3, 0 and +0.3 nA, where the runs at 0 and +0.3 nA stop at a clock edge with 'timestep too small' (open in `signoff/pending`).
 `make wires` subtracts each leaf's own extraction from the macro's, and `spice/channel.spice` takes what is left on the nets between the leaves as its wire capacitances: about 15 fF on IN, 32 fF on CSAOUT and 13 fF on OUT, of which 13.1 fF couples CSAOUT to VCM; every coupling of CLK to a channel net stays in the list, however small (3.6 fF to PD, 0.06 fF to BOOST and 0.03 fF to RST), and CLK is a port of the channel, which the transient benches drive with their clock.
 
 ![Layout of the macro](doc/lizard_ohm_macro.png)
@@ -156,7 +156,7 @@ Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit 229776d
 The rows still open are listed with their reasons in `signoff/pending`.
 Every row is met at every corner with the core, the differentiator and the bias simulated from their extractions and the wires from the macro's, and the three planted faults of the channel and those of the drawn core, the differentiator and the macro are caught; signoff's status words no longer say 'schematic' except in the pd row, whose sequencer cells are the kit's netlists.
 The wake-up is read at the latest phase of PD's release; its worst figures, 3.23 pA (ff_hot) and 5.94 pA under mismatch (tt, +1 nA, sample 7), are under the 10 pA that the design allows itself, half the row's limit; under mismatch it read 8.29 pA at commit 6ed43cb, with the differentiator from its schematic, and the samples are now drawn on the extracted and merged leaves, a different netlist.
-On the whole extracted macro, with its sequencer on the kit's cells and CLK from a kit buffer running through the read, the wake-up reads 0.75 to 3.10 pA against the awake operating point and 0.82 to 3.23 pA from READY's rise, worst at ss_cold with −1 nA (rows macro_wakeup and macro_ready_valid of `signoff/macro.toml`, CI's run at commit 229776d); before the macro kept the clock off OUT it read 20.9 pA at tt.
+On the whole extracted macro, with its sequencer on the kit's cells and CLK from a kit buffer running through the read, the wake-up reads 0.75 to 3.10 pA against the awake operating point and 0.82 to 3.23 pA from READY's rise, worst at ss_cold with −1 nA (rows macro_wakeup and macro_ready_valid of `signoff/macro.toml`, CI's run at commit 229776d); before the macro kept the clock off OUT it read 20.9 pA at tt (scratch run of the same bench on the extracted macro of commit 6e017d0).
 The power-down current is 212 nA at ff_hot, under half its limit, with the sequencer's seven flip-flops leaking most of the logic's 97 nA, and the servo loop's margin with BOOST high is 50.9° at ff_hot with 100 pA, 0.9° over its row.
 The step on the whole extracted macro (macro_function, 7.5 to 12.5 MΩ), now on +1 nA of leakage after the wake-up read, read 9.03 to 11.08 MΩ over the corners and the four steps, 11.08 MΩ at worst at ss_hot, in CI's run at commit 229776d; on 100 pA of DC in its own bench it had read 9.04 to 11.32 MΩ at commit f039318.
 The input-referred gain from the channel's VDD pin is at most 0.80 nA/V at 100 kHz; from its VSS pin it is 125 to 149 nA/V (CI's run at commit 229776d), which no row judges yet (`doc/datasheet.md`, Supply rejection). A 10 mV step with 1 µs edges on the VDD pin reads 10.4 pA at tt (`make supply-step` at commit 86ba89c, outside CI).

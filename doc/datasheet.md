@@ -59,8 +59,8 @@ In CI's run at commit 229776d (extracted macro):
 | ff_hot | 2.41 / 2.25 | 2.85 / 2.77 | 1.62 / 1.46 |
 
 The first column less the last bounds what the clock's edges add at OUT: at most 0.8 pA.
-Before the macro's layout kept CLK and the PD track away from C_d and OUT, the same bench read 20.9 pA at tt (`failures.rst`, Clock edges on OUT of the whole macro).
-`make macro-wake` runs the bench with CLK from a 2 ns source instead, outside CI: at commit 229776d it read 0.19 to 2.55 pA at 50 to 55 µs and 0.37 to 2.84 pA from READY's rise, worst at ss_cold with −1 nA, under the buffer's figures at every corner, so the port needs no particular edge rate.
+Before the macro's layout kept CLK and the PD track away from C_d and OUT, the same bench read 20.9 pA at tt on the extracted macro of commit 6e017d0 (scratch run; `failures.rst`, Clock edges on OUT of the whole macro).
+`make macro-wake` runs the bench with CLK from a 2 ns source instead, outside CI: on the extracted macro of commit 229776d it read 0.19 to 2.55 pA at 50 to 55 µs and 0.37 to 2.84 pA from READY's rise, worst at ss_cold with −1 nA, under the buffer's figures at every corner, so the port needs no particular edge rate.
 
 ## Results
 
