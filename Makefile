@@ -2,8 +2,8 @@
 CONFIG := signoff/lizard_ohm.toml
 PYTHON_EXE ?= python3
 TT_BENCHES := step ac noise active pd loop_csa loop_diff loop_servo servo offset wake psr model seq_bench seq_reset flow
-CROSSINGS := sf fs ff_hot_low ss_cold_high ss_bcs_passives ff_wcs_passives
-CROSSING_BENCHES := loop_csa loop_diff servo pd ac wake psr
+CROSSINGS := sf fs ff_hot_low ff_cold ss_cold_high ss_bcs_passives ff_wcs_passives
+CROSSING_BENCHES := loop_csa loop_diff loop_servo servo pd ac wake psr
 LEAKAGES := -1n,-0.3n,0,0.3n,1n
 PD_PHASES := 0.02,0.25,0.5,0.75,0.98
 CORE_SCHEMATICS := spice/csa_core.spice spice/csa_ota.spice spice/servo.spice spice/reset_switch.spice
