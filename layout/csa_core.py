@@ -492,7 +492,8 @@ class Mirror:
     def plan(self, kit):
         self.kit = kit
         specs = [row for pair in self.pairs for row in pair]
-        units = [[] for _ in specs]
+        # the first fingers a gap in from the left end, inside the taps' Metal1 between the pairs
+        units = [[("at", 0.0)] for _ in specs]
         self.tabs = []
         for segment in range(len(specs[0])):
             starts = []
@@ -1175,12 +1176,17 @@ def draw_servo(layout, kit):
 
     sink_counts = split(devices["Xsink_mirror_0"]["ng"], MIRROR_ROWS_N)
     sink_rows = [[([], series("Xsink_mirror_0", "Xsink_mirror_1", count))] for count in sink_counts]
-    sink_rows[-1][0] = (stack("Xsink_out_"), sink_rows[-1][0][1])
     source_counts = {name: split(devices[name]["ng"], MIRROR_ROWS_P)
                      for name in ("Xsource_mirror_0", "Xreplica_mirror_0")}
     source_rows = [[([], [(name, counts[row], "s")]) for name, counts in source_counts.items()]
                    for row in range(MIRROR_ROWS_P)]
-    source_rows[0][0] = (stack("Xsource_out_"), source_rows[0][0][1])
+
+    # Each output stack in a row of its own beside its mirror, IN's strip at the left end by IN's spine, so
+    # that IN's track crosses no other net's spine; the capacitors on its upper inner nodes in a row of their
+    # own on the far side of the stack from the splitter, their gate bars facing the inner nodes' tracks.
+    def output_rows(name, kind, prefix, caps):
+        return (MosRow(name + "_caps", devices, kind, chained(devices, caps), flush=True),
+                MosRow(name, devices, kind, stack(prefix), flush=True))
 
     tail_a, tail_b = (devices[name]["ng"] // 2 for name in ("Xgm_tail_a", "Xgm_tail_b"))
     gm_tails = [(name, 2, "s") for name in alternate("Xgm_tail_a", tail_a, "Xgm_tail_b", tail_b)]
@@ -1218,15 +1224,16 @@ def draw_servo(layout, kit):
                          "Xextra_flip", "Xextra_sink")
                + pulls("extra_cascode", "sink_mirror")),
         TapRow("substrate_sink", "ptap1"),
-        Mirror("sink", devices, "nmos", list(zip(sink_rows[0::2], sink_rows[1::2])), middle="sink_mirror_1",
-               exports=("IN",)),
+        Mirror("sink", devices, "nmos", list(zip(sink_rows[0::2], sink_rows[1::2])), middle="sink_mirror_1"),
         TapRow("substrate_split", "ptap1", gap_below=0.0),
+        *output_rows("sink_out", "nmos", "Xsink_out_", ["Xsink_cap_1", "Xsink_cap_2"]),
         MosRow("split_n", devices, "nmos", matched("Xreplica_n", "Xsplit_n"), flush=True),
         TapRow("well_source", "ntap1", gap_below=1.2),
         MosRow("split_p", devices, "pmos", matched("Xsplit_p", "Xreplica_p") + pulls("source_mirror", "gate_p"),
                flush=True),
+        *output_rows("source_out", "pmos", "Xsource_out_", ["Xsource_cap_1"]),
         TapRow("well_mirror", "ntap1"),
-        Mirror("source", devices, "pmos", list(zip(source_rows[0::2], source_rows[1::2])), exports=("IN",)),
+        Mirror("source", devices, "pmos", list(zip(source_rows[0::2], source_rows[1::2]))),
         TapRow("well_loads", "ntap1", gap_below=0.0),
         MosRow("loads_prop", devices, "pmos", matched("Xcascode_bias", "Xextra_cascode_source",
                                                       "Xprop_source_cascode", "Xprop_flip_source_cascode")

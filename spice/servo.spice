@@ -230,5 +230,13 @@ Xsource_out_0 IN source_mirror source_out_1 VDD sg13_lv_pmos w=0.15u l=0.5u $ 4 
 Xsource_out_1 source_out_1 source_mirror source_out_2 VDD sg13_lv_pmos w=0.15u l=0.5u
 Xsource_out_2 source_out_2 source_mirror source_out_3 VDD sg13_lv_pmos w=0.15u l=0.5u
 Xsource_out_3 source_out_3 source_mirror VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+* Each stack's inner nodes stand still as the gate moves (in weak inversion every unit's current scales
+* alike), but near balance, where a stack carries only its standing current, they are held by about 1 nS
+* and the units' gate overlaps pull them after the gate, which put a pole near 200 kHz in the sink's
+* current, under three times the boosted crossing. A MOS capacitor from each upper inner node to the stack's
+* own rail holds it; lower nodes are held by the units under them, which conduct n - k times more.
+Xsink_cap_1 VSS sink_out_1 VSS VSS sg13_lv_nmos w=2u l=1u ng=4    $ 3 to 4 fF in depletion, near 0.1 V tunnels next to nothing
+Xsink_cap_2 VSS sink_out_2 VSS VSS sg13_lv_nmos w=2u l=1u ng=4    $ matches sink_cap_1
+Xsource_cap_1 VDD source_out_1 VDD VDD sg13_lv_pmos w=2u l=1u ng=4 $ about 4 fF in depletion, to VDD, the stack's own rail
 
 .ends servo

@@ -36,6 +36,7 @@ The fixed integral pair, at about 2 nA a side, always charges C_s (6 pF), whose 
 The second integral pair runs at about 100 times the fixed pair's transconductance in both gears, and BOOST only steers its output between C_s and a dump at VCM and opens a switch across R_b (1.1 MΩ at tt, part rhigh and part rppd so that it spreads only 1.7:1 over corners) in series with C_s.
 In boost the integral gain is about K² = 100 times and the proportional gain, through R_b, about K = 10 times the normal, so both roots of the loop speed up tenfold; at BOOST's fall no branch current changes and R_b carries no current at balance, so the shift steps nothing.
 The class-AB splitter divides the control current between an NMOS sink mirror and a PMOS source mirror, each dividing by about 1000, and their output devices (8 series NMOS of 0.15 µm by 0.13 µm, 4 series PMOS of 0.15 µm by 0.5 µm) are the source-sink pair at IN; the quiescent current I_q is 26 nA and does not change with BOOST.
+In weak inversion every unit of a stack scales its current alike, so the stacks' inner nodes need not move, but where the DC pore current about cancels IN's own leakage both stacks carry only the standing current, an upper inner node is then held by about 1 nS, and the units' gate overlaps would pull it after the gate and slow the stack's current; a MOS capacitor of 3 to 4 fF from each of the two upper inner nodes of the sink stack to VSS, and from the upper one of the source stack to VDD, holds them.
 While RST is high both integral pairs are diverted to VCM, so C_s holds, and three small switches hold each node of the fixed integral branch at its twin in the steered pair, so that the branch starts up with the rest; in power-down C_s itself is parked at VCM.
 
 The wake-up sequencer (`rtl/wake_seq.sv`) counts clock edges after PD's release in an eight-state Johnson ring of four flip-flops, whose first two are the release's two-flop synchroniser, and a stage count of three that steps once a turn of the ring; RST falls 5 edges, BOOST 48 and READY rises 49 edges after the release, each decoded where only one input of its decode changes, so that none glitches.
