@@ -23,6 +23,11 @@ The sign-off corners pair slow devices with low supply and high-value passives, 
      - 1.14 V
      - 70 C
      - bcs
+   * - ff_cold
+     - ff
+     - 1.26 V
+     - 0 C
+     - bcs
    * - ss_cold_high
      - ss
      - 1.26 V
@@ -39,8 +44,9 @@ The sign-off corners pair slow devices with low supply and high-value passives, 
      - 70 C
      - wcs
 
-The benches are loop_csa (the CSA and the reset switch), loop_diff (the differentiator), servo, pd (the bias and power-down), ac (the whole chain), wake (the channel with its sequencer, PD released at the latest phase) and psr (supply rejection from the channel's VDD pin).
+The benches are loop_csa (the CSA and the reset switch), loop_diff (the differentiator), loop_servo (the servo loop), servo, pd (the bias and power-down), ac (the whole chain), wake (the channel with its sequencer, PD released at the latest phase) and psr (supply rejection from the channel's VDD pin).
 The figures below are from that target at commit 86ba89c, with the drawn core extracted and the differentiator and bias from their schematics.
+ff_cold and loop_servo joined the target at commit 5980775, so the table below holds neither; the servo loop's figures at the crossings are in the section after it.
 The servo bench's range prints 4.2 nA where the servo holds to the end of its sweeps.
 
 .. list-table::
@@ -123,3 +129,48 @@ The servo bench's operating point at fs, which had not converged under KLU, conv
 The wake bench at ss_bcs_passives and -1 nA first gave no figure, because ngspice had written one time point four times over at a clock edge and the post refused the time axis; the post now drops a row equal to the one before it, and a rerun of that case (``signoff sim crossings/lizard_ohm.toml wake --corner ss_bcs_passives --at ileak=-1n``, which repeated the same point) read by the mended post gives the figure in the table (0.93 pA, and 1.16 pA from READY's rise).
 The wake-up error is largest at ss_cold_high (3.3 pA at -1 nA) and ff_wcs_passives (3.3 pA at +1 nA), close to the 3.1 pA of the sign-off corners, and under the 10 pA that the design allows itself.
 The power-down current is largest at ff_wcs_passives (456 nA), as at ff_hot.
+
+The servo loop at the crossings
+-------------------------------
+
+loop_servo at each crossing (``signoff sim crossings/lizard_ohm.toml loop_servo --corner X``), on the extracted core with the output stacks' capacitors (commit f7b3c16), and before them (commit 5980775) at the three crossings that were run then.
+pm_servo takes the least over its eight conditions (0, 100 pA and +-3 nA, BOOST low and high), pm_servo_balance over 10, 25, 50 and 75 pA with BOOST high; the least is with BOOST high in every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Crossing
+     - pm_servo (deg)
+     - pm_servo_balance (deg)
+     - before, pm_servo / balance (deg)
+   * - sf
+     - 60.97
+     - 60.95
+     - not run
+   * - fs
+     - 61.92
+     - 61.77
+     - not run
+   * - ff_hot_low
+     - 56.00
+     - 55.73
+     - 50.14 / 48.55
+   * - ff_cold
+     - 61.02
+     - 60.53
+     - 51.62 / 47.61
+   * - ss_cold_high
+     - 63.22
+     - 63.34
+     - not run
+   * - ss_bcs_passives
+     - 52.09
+     - 52.17
+     - 40.43 / 39.65
+   * - ff_wcs_passives
+     - 64.56
+     - 64.45
+     - not run
+
+Every figure now meets the specification's 50 deg; the least, at ss_bcs_passives, is 2.1 deg over it.

@@ -227,4 +227,9 @@ The figures in the Fix column come from the sign-off run at commit 86ba89c (``si
      - high
      - Sequencer mirrored; READY and CLK leave at its edge; OUT's track apart.
      - macro_wakeup, macro_ready_valid
+   * - OWN-3
+     - BOOST high, pore current cancelling IN's leakage: 39.6 to 49.5 deg; at standing current the stacks' inner nodes follow the gate.
+     - medium
+     - MOS capacitors hold the upper inner nodes.
+     - pm_servo_balance
 

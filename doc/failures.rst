@@ -386,6 +386,30 @@ Under d_cosim the sequencer takes part in one analysis only: with an operating p
 INN's mean over the read window was tried in its place and was not kept: in the macro's runs it lay 0.13 to 0.17 pA from the operating point at tt and ss_cold but 2.7 pA at ff_hot (the cause was not traced), so it is not the same figure.
 So the channel's wake bench still reads OUT against INN as it moves, and the macro's bench, whose sequencer is on transistors, reads both and prints both.
 
+The servo loop's margin near balance with BOOST high
+----------------------------------------------------
+
+pm_servo samples the DC pore current at 0, 100 pA and +-3 nA, either side of the band where the pore current about cancels IN's own leakage and both output stacks carry only their standing current.
+In that band the boosted loop read under 50 deg on the extracted core: 49.32 deg at ss_cold with 10 pA, 49.51 at tt with 25 pA, 49.38 and 49.52 at ff_hot with 50 and 75 pA (the row pm_servo_balance, ``signoff sim`` of loop_servo at commit 5980775), and at the crossings 47.61 deg at ff_cold with 50 pA, 48.55 at ff_hot_low and 39.65 at ss_bcs_passives with 10 pA, where loop_servo had not been run before (40.43 deg there with no pore current, pm_servo's own condition).
+The crossing hardly moves across the band while the margin does, so the cause is a pole that depends on current.
+AC probes of the stacks' currents (scratch runs at ff_hot with 50 pA, schematic) showed the sink stack's current lagging its gate by 20 deg at 80 kHz and 46 deg at 200 kHz, against 2 and 5 deg at 1 nA, and the source stack's by 7 and 18 deg.
+In weak inversion every unit of a stack scales its current alike, so the inner nodes need not move as the gate does; but at about 36 pA an upper inner node is held by about 1 nS, and the units' gate overlaps (about 0.1 fF each side) pull it after the gate, which takes drive from the unit above it.
+
+Tried at ff_hot with 50 pA on the schematic (scratch runs, 50.76 deg before):
+
+- the inner nodes' junctions of the sink stack cut to almost nothing: 50.64 deg (as with the first cut's stacks, above, "Attenuator pole at balance");
+- the sink stack of 6 units with its diode scaled to keep N: 53.58 deg, but 41.2 pA of standing current at ff_hot against 36.4; of 4 units: 57.2 deg and 51.8 pA, over the row's 50; of 4 units of 0.26 um: 65.3 deg and 240 pA, the 0.26 um devices' floor (as above, "Output stacks traded for margin");
+- I_q 1.36 times: 54.1 deg, with the standing current scaled alike; R_b 21 to 35 % larger: 2.7 deg more at ff_hot and none at ff, 1.26 V, 0 C, where the crossing rose; the source mirror's L halved: 0.4 deg more;
+- ideal capacitors from the inner nodes to the stack's rail: 0.5 fF on each of the sink stack's: 52.1 deg; 2 fF on every inner node of both stacks: 57.0 deg; 5 fF: 59.8 deg, and as much on the upper four and two nodes alone.
+
+The servo now has MOS capacitors (2 um by 1 um, four fingers, 2.8 to 4.4 fF in depletion) from the two upper inner nodes of the sink stack to VSS and from the upper one of the source stack to VDD: 59.7 deg on the schematic at ff_hot with 50 pA, within 0.7 deg of capacitors on every inner node.
+The stacks left their mirrors' rows for rows of their own, each with a row of its capacitors beside it.
+The first drawing put the capacitors ahead of the stack in one row, so that IN's track ran under them and across control's spine; IN's coupling to control, sink_mirror and source_mirror rose from 0.07 to 0.17 fF, a path from the attenuator's gates straight into IN that cost 2.5 deg at ss_bcs_passives (50.3 deg there, scratch run with those couplings removed from the extraction: 52.8 deg).
+With IN's strip at the row's left end, by IN's own spine, those couplings are 0.08 fF (commit f7b3c16).
+On that drawing pm_servo_balance reads 56.82 deg at worst (ff_hot, 75 pA) and pm_servo 57.09 deg (ff_hot, 100 pA, BOOST high); at the crossings the least is 52.09 deg at ss_bcs_passives and 55.73 deg at ff_hot_low (``doc/crossings.rst``).
+The extraction still costs about 3.5 deg at ss_bcs_passives against the schematic's 55.6 deg: about 2 deg from the wires of IN, the attenuator's gates and the inner nodes (scratch runs with those wires removed from the extraction); the rest was not traced.
+On the schematic the wake-up read 0.31 to 4.45 pA at the four corners with the capacitors and 0.30 to 4.12 pA without (scratch runs of the wake bench, +-1 nA).
+
 Two drawings at once remove each other's PCell module
 -----------------------------------------------------
 
