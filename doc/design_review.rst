@@ -231,5 +231,5 @@ The figures in the Fix column come from the sign-off run at commit 86ba89c (``si
      - BOOST high, pore current cancelling IN's leakage: 39.6 to 49.5 deg; at standing current the stacks' inner nodes follow the gate.
      - medium
      - MOS capacitors hold the upper inner nodes.
-     - pm_servo_balance
+     - pm_servo_balance; the planted fault stack_caps_off
 
