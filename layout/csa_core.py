@@ -79,6 +79,8 @@ STRAP_WIDTH = 2.0
 # source copy by 14 % at BOOST's fall.
 SWITCHING = ["boost_late", "boost_late_b", "BOOST", "boost_b", "RST", "rst_b"]
 QUIET = ["sink_mirror", "source_mirror", "gate_n", "hold", "integ", "control", "extra", "CSAOUT"]
+# nets whose tracks, like the quiet nets', keep a track's room from a switching net's: C_s's plate, R_b's middle and VCM
+HELD = ["hold_plate", "boost_middle", "VCM"]
 LOGIC_PITCH = 1.8
 MIRROR_ROWS_N, MIRROR_ROWS_P = 4, 8
 SEGMENT = 14.0
@@ -635,9 +637,10 @@ class TapRow:
 # routing: Metal2 straps, Metal3 tracks in each row, Metal4 spines between rows
 
 class Block:
-    def __init__(self, layout, kit, name, ports, rows, sides=None, exits=None, quiet=()):
+    def __init__(self, layout, kit, name, ports, rows, sides=None, exits=None, quiet=(), switching=(), held=()):
         self.layout, self.kit, self.name, self.ports = layout, kit, name, ports
         self.rows, self.sides, self.exits, self.quiet = rows, sides or {}, exits or {}, set(quiet)
+        self.switching, self.held = set(switching), set(held)
         self.cell = layout.create_cell(name)
         self.canvas = Canvas(layout, self.cell)
 
@@ -779,7 +782,8 @@ class Block:
                 for slot in candidates:
                     others = busy.get((row.name, slot), [])
                     margin = 0.19 if piece.kind == "bar" else 0.3
-                    if all(o.x1 + margin < piece.x0 or piece.x1 + margin < o.x0 for o in others):
+                    if (all(o.x1 + margin < piece.x0 or piece.x1 + margin < o.x0 for o in others)
+                            and not self._beside_switching(busy, row, piece, slot)):
                         break
                 else:
                     raise RuntimeError(f"{self.name}/{row.name}: no track for {piece.net} "
@@ -788,6 +792,26 @@ class Block:
                 piece.slot = slot
                 used[row.name].append(slot)
         return used
+
+    def _beside_switching(self, busy, row, piece, slot):
+        """A held net's track (a quiet net, or C_s's own plate) and a switching net's keep an empty track
+        between them where they run side by side: adjacent, boost_b's track along hold's picked up 0.9 fF
+        and stepped the current at IN at BOOST's fall"""
+        def kind(net):
+            return "held" if net in self.held else "switching" if net in self.switching else None
+
+        mine = kind(piece.net)
+        if piece.kind == "bar" or mine is None:
+            return False
+        band, y = slot
+        for (name, (other_band, other_y)), others in busy.items():
+            if name != row.name or other_band != band or abs(abs(other_y - y) - SLOT) > 1e-6:
+                continue
+            for other in others:
+                if (other.kind != "bar" and kind(other.net) not in (None, mine)
+                        and other.x0 < piece.x1 and piece.x0 < other.x1):
+                    return True
+        return False
 
     def _stack(self, used):
         self.base, y = {}, 0.0
@@ -1257,7 +1281,7 @@ def draw_servo(layout, kit):
     sides = {"IN": "left", "PD": "right", "PDB": "right"}
     exits = {net: "bottom" for net in ports if net != "IN"}
     exits["VSS"] = "bottom top"
-    block = Block(layout, kit, "servo", ports, rows, sides, exits, QUIET).build(
+    block = Block(layout, kit, "servo", ports, rows, sides, exits, QUIET, SWITCHING, QUIET + HELD).build(
         wells=[("well", "well_logic"), ("well_source", "well_top")])
     for spec in devices.values():
         if spec["model"] == "cap_cmim":
