@@ -133,7 +133,7 @@ The power-down current is largest at ff_wcs_passives (456 nA), as at ff_hot.
 The servo loop at the crossings
 -------------------------------
 
-loop_servo at each crossing (``signoff sim crossings/lizard_ohm.toml loop_servo --corner X``), on the extracted core with the output stacks' capacitors (commit f7b3c16), and before them (commit 5980775) at the three crossings that were run then.
+loop_servo at each crossing (``signoff sim crossings/lizard_ohm.toml loop_servo --corner X``), on the extracted core with the output stacks' capacitors (drawing of commit 9d1a29a), and before them (commit 5980775) at the three crossings that were run then.
 pm_servo takes the least over its eight conditions (0, 100 pA and +-3 nA, BOOST low and high), pm_servo_balance over 10, 25, 50 and 75 pA with BOOST high; the least is with BOOST high in every case.
 
 .. list-table::
@@ -145,32 +145,32 @@ pm_servo takes the least over its eight conditions (0, 100 pA and +-3 nA, BOOST 
      - pm_servo_balance (deg)
      - before, pm_servo / balance (deg)
    * - sf
-     - 60.97
-     - 60.95
+     - 61.18
+     - 61.16
      - not run
    * - fs
-     - 61.92
-     - 61.77
+     - 62.15
+     - 62.00
      - not run
    * - ff_hot_low
-     - 56.00
-     - 55.73
+     - 56.16
+     - 55.89
      - 50.14 / 48.55
    * - ff_cold
-     - 61.02
-     - 60.53
+     - 61.27
+     - 60.77
      - 51.62 / 47.61
    * - ss_cold_high
-     - 63.22
-     - 63.34
+     - 63.45
+     - 63.57
      - not run
    * - ss_bcs_passives
-     - 52.09
-     - 52.17
+     - 52.25
+     - 52.32
      - 40.43 / 39.65
    * - ff_wcs_passives
-     - 64.56
-     - 64.45
+     - 64.76
+     - 64.65
      - not run
 
-Every figure now meets the specification's 50 deg; the least, at ss_bcs_passives, is 2.1 deg over it.
+Every figure now meets the specification's 50 deg; the least, at ss_bcs_passives, is 2.3 deg over it.

@@ -376,6 +376,10 @@ A sweep of the leakage at tt outside CI then stopped at 0 and +0.3 nA: at clock 
 With 1 fS from every node to ground (0.65 fA at IN) and the operating point after the transient, -0.3, 0 and +0.3 nA all ran to the end and read 1.19, 1.32 and 1.15 pA (scratch runs at tt), but that recipe stopped at ss_hot with +1 nA, 46 us into the run, where CI's had passed.
 No recipe tried has run every case, so the bench keeps the one under which CI's rows ran, and the sweep's stops are open in ``signoff/pending``; the stops come at clock edges, 0.5 to 0.8 ns into the source's edge, which suggests the kit cells' stiff nodes (the PD pin sees each clock edge through 3.6 fF behind 1 kOhm), but this was not shown.
 Where both gmins ran, at ss_cold with a shunt, the wake-up error read the same to 0.001 pA.
+On the drawings with the servo's stack capacitors that recipe stopped again, at node vcm at clock edges: in CI's run at commit fceed6e at ss_hot with +1 nA and ff_hot with -1 nA, and on the later drawings at ff_hot with -1 nA in the operating point itself and at ss_cold with +1 nA.
+Scratch runs of the whole bench or of its stopping cases, each on one drawing: with 1 fS from every node, under KLU, three of eight stopped (tt and ss_hot with +1 nA in the transient, ss_cold with +1 nA in the operating point), and with 10 fS under KLU so did ff_hot with -1 nA; a 5 ns step limit, Sparse in place of KLU, and more Newton iterations for each time point (itl4 = 50) each still stopped at one case or another; Sparse with 1 fS stopped at ss_cold with +1 nA in the operating point, with 1 fS in the transient alone at tt with -1 nA, and with the direct Newton attempt allowed at tt and ss_cold with -1 nA.
+Sparse with 10 fS from every node (6.5 fA at IN) stopped at three cases; with KLU and gear of order 1 (backward Euler) ff_hot with -1 nA stopped in the operating point.
+Gear of order 1 under Sparse, with no shunt, ran 15 minutes of all eight cases without a stop before that scratch run was ended for CI's; the bench uses it from commit 9d1a29a, and CI's run judges every case (README).
 At a clock edge the macro's time points also lay closer than the nine figures that wrdata prints, so that one time was written three times with different values, which the post refuses; the bench writes fifteen figures.
 
 The awake operating point beside a co-simulated sequencer
@@ -409,6 +413,13 @@ With IN's strip at the row's left end, by IN's own spine, those couplings are 0.
 On that drawing pm_servo_balance reads 56.82 deg at worst (ff_hot, 75 pA) and pm_servo 57.09 deg (ff_hot, 100 pA, BOOST high); at the crossings the least is 52.09 deg at ss_bcs_passives and 55.73 deg at ff_hot_low (``doc/crossings.rst``).
 The extraction still costs about 3.5 deg at ss_bcs_passives against the schematic's 55.6 deg: about 2 deg from the wires of IN, the attenuator's gates and the inner nodes (scratch runs with those wires removed from the extraction); the rest was not traced.
 On the schematic the wake-up read 0.31 to 4.45 pA at the four corners with the capacitors and 0.30 to 4.12 pA without (scratch runs of the wake bench, +-1 nA).
+
+The new nets and rows moved most of the servo's spines, and with them the logic rows' tracks: boost_b's track ran beside hold's and integ's, boost_late's beside extra's.
+In CI's run at commit fceed6e wakeup read 5.01 pA (3.23 before), wakeup_mismatch 12.05 pA (5.94 before) and ready_valid 6.08 pA, with BOOST's fall stepping IN by -6 to -19 pA, against -2.9 pA at tt and -1 nA on the drawing before (scratch run at commit 5980775).
+Scratch runs at tt and -1 nA on copies of that extraction: with every coupling of the six switching lines to other nets removed, the step read -1.9 pA and the error 0.23 pA; with those to hold, integ, C_s's plate and R_b's middle alone removed, the error read 0.23 pA and the step -8.9 pA; the couplings to the other nets were as before, which suggests that on the drawing before, the couplings of boost_b and boost_late_b to extra (1.89 and 1.71 fF) offset part of the step; this was not shown.
+The servo's router now keeps an empty track between a track of a quiet net, C_s's plate, R_b's middle or VCM and a track of a switching line where they run side by side (commit 9d1a29a): boost_b to hold 0.11 fF and to integ 0.83 fF (0.14 and 0.97 before the capacitors), the switching lines to extra 2.7 fF in all and to VCM 2.5 fF.
+On the drawing with that rule for the quiet nets and C_s's plate alone the wake bench read 3.996 pA at worst (ss_cold, -1 nA) and 7.94 pA under mismatch (scratch runs of the wake bench); with VCM added it reads 1.02 pA at tt and 1.26 pA at ss_cold, both with -1 nA (scratch runs), and CI's figures are in the README. Two empty tracks in place of one gained 0.15 pA at tt for 2.4 um more height and were not kept.
+On the last drawing pm_servo_balance reads 56.99 deg at worst (ff_hot, 75 pA) and pm_servo 57.26 deg (ff_hot, 100 pA, BOOST high), and at the crossings the least is 52.25 deg at ss_bcs_passives (scratch runs of loop_servo); csa_core is 206.5 um by 171.3 um and passes its DRC, LVS and pex (``signoff run signoff/csa_core.toml``).
 
 Two drawings at once remove each other's PCell module
 -----------------------------------------------------

@@ -49,13 +49,13 @@ Its self-checking testbench and its reset test from an unknown state are in `tes
 The Verilog-A model (`model/lizard_ohm.va`, `make model`) is the channel as its small-signal circuit: the CSA's finite g_m1 with C_in and its load, the differentiator's coupled second-order response, the PI servo through the attenuator with its gear, and white and 1/f noise densities.
 Its command bench takes every parameter from runs of the blocks at the bench's corner and compares the model's AC with the transistors', and `make record` runs 20 ms of translocation steps on it.
 
-The drawn core (`csa_core`: the CSA, the servo, C_int and the reset switch) is drawn by `layout/csa_core.py` from the kit's PCells, with the input pair in common centroid and dummies, and is 206.5 µm by 170.7 µm (35,265 µm²).
+The drawn core (`csa_core`: the CSA, the servo, C_int and the reset switch) is drawn by `layout/csa_core.py` from the kit's PCells, with the input pair in common centroid and dummies, and is 206.5 µm by 171.3 µm (35,389 µm²).
 The same script draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel simulates all three leaves from their extractions.
 Each leaf's extraction (capacitance only) is merged finger by finger into multi-finger transistors named as in the schematic (`make extract`, `python3 -m lizard_ohm.extraction`), which simulates the core about fifteen times faster than Magic's one device a finger, and signoff matches that netlist against the schematic before it uses it; a resistor drawn as parallel parts takes its schematic name too, numbered, while R_f's serpentine segments keep Magic's names.
 
 ![Layout of csa_core](doc/csa_core.png)
 
-The whole channel is one hard macro, drawn by `layout/macro.py` (`make macro`) from the same leaves and the routed sequencer's GDS: 227.0 µm by 310.6 µm (70,528 µm²), against the plan's 250 µm by 250 µm.
+The whole channel is one hard macro, drawn by `layout/macro.py` (`make macro`) from the same leaves and the routed sequencer's GDS: 227.0 µm by 311.2 µm (70,664 µm²), against the plan's 250 µm by 250 µm.
 The core sits at the bottom, mirrored so that its bus faces a channel of Metal5 tracks; above the tracks stand the bias, the differentiator and the sequencer's strip in a row, the strip mirrored so that its pins face away from the differentiator.
 IN comes in on TopMetal2 at the left edge, where the pore's pad is, straight over the core's input stage; VCM and IBIAS leave on Metal5 at the left edge, and OUT and PD at the right.
 READY and CLK leave the sequencer at its pins' height straight to the right edge on Metal3 and take no track of the channel, PD's track lies by the core with the other logic lines, and OUT's is the top one, with nothing beside it on its way to the edge: the sequencer couples each clock edge into its own PD input (3.6 fF), and a PD track beside OUT's had put that edge on OUT (`doc/failures.rst`, Clock edges on OUT of the whole macro).

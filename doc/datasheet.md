@@ -213,12 +213,12 @@ With PD high no cell switches, so the logic draws only the leakage of its 19 cel
 
 ## Layout
 
-The drawn core (the CSA, the servo, C_int and the reset switch) is 206.5 µm by 170.7 µm, drawn by `layout/csa_core.py` from the kit's PCells with the CSA's input pair in common centroid with dummies.
+The drawn core (the CSA, the servo, C_int and the reset switch) is 206.5 µm by 171.3 µm, drawn by `layout/csa_core.py` from the kit's PCells with the CSA's input pair in common centroid with dummies.
 `layout/csa_core.py` also draws two more leaves, each with a sign-off configuration of its own (DRC, LVS and one row on the leaf alone): the bias (48.2 µm by 62.1 µm, its mirror units interleaved; `signoff/bias.toml`, whose row holds the output currents within 5 % of their ratio to IBIAS, 2.5 % at worst at ff_hot) and the differentiator with its passives (82.8 µm by 120.4 µm, the OTA's input pair in common centroid, R_f a serpentine of rppd with dummy ends, INN on the top plates of C_d and C_f; `signoff/differentiator.toml`, whose row is the loop's margin on the extracted leaf, 90.5° at worst at ss_hot). The channel's rows simulate all three leaves from their extractions, with the wires between them from the macro's extraction.
 
 ![Layout of csa_core](csa_core.png)
 
-The channel is one hard macro, `lizard_ohm_macro`, 227.0 µm by 310.6 µm (70,528 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
+The channel is one hard macro, `lizard_ohm_macro`, 227.0 µm by 311.2 µm (70,664 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
 Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and runs the macro's wake bench on the extracted macro at every corner (above), whose runs with +1 nA go on with the four ±500 pA steps, 10 µs apart from 56.5 µs after PD's release.
 In CI's run at commit 229776d the macro's transimpedance read 9.03 to 11.08 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.08 MΩ at worst at ss_hot, and its wake-up 3.10 pA and from READY's rise 3.23 pA at worst (rows macro_wakeup and macro_ready_valid, at most 20 pA), both at ss_cold with −1 nA.
 The sequencer's strip is mirrored so that its pins face away from the differentiator, and READY and CLK leave it straight to the right edge; the PD pin's track lies by the core and OUT's is the channel's top track, because the sequencer couples each clock edge into its own PD input.
