@@ -121,44 +121,45 @@ Hold PD high until the supply, the bias and the clock are valid.
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit 229776d. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
+Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit b2009da. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.143 | MOhm | tt | 10.023 | 10.143 | met | extracted leaves |
-| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.204 | MOhm | ss_hot | 9.0745 | 11.204 | met | extracted leaves |
-| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3938 | MHz | ss_hot | 1.3938 | 1.9958 | met | extracted leaves |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | met | extracted leaves |
-| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.145 | MOhm | ss_hot | 9.1456 | 11.145 | met | extracted leaves |
-| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7963 | kHz | ss_hot | 3.7963 | 5.0313 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.226 | pA | ff_hot ileak=-1n | 0.19011 | 3.226 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9359 | pA | tt ileak=1n sample 7 | 0.75555 | 5.9359 | met | extracted leaves |
-| Supply current in power-down | at most 500 | 212.31 | nA | ff_hot | 7.098 | 212.31 | met on the schematic | extracted leaves, logic as cells |
+| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.034 | MOhm | tt | 10.009 | 10.034 | met | extracted leaves |
+| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.161 | MOhm | ss_hot | 9.0567 | 11.161 | met | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 1 | 1.4069 | MHz | ss_hot | 1.4069 | 2.022 | met | extracted leaves |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0176 | pA | ss_hot | 3.5379 | 4.0176 | met | extracted leaves |
+| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.075 | MOhm | ss_hot | 9.0447 | 11.075 | met | extracted leaves |
+| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7396 | kHz | ss_hot | 3.7396 | 4.9175 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 5.0526 | pA | ff_hot ileak=-1n | 0.54616 | 5.0526 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 8.8697 | pA | tt ileak=-1n sample 1 | 0.77395 | 8.8697 | met | extracted leaves |
+| Supply current in power-down | at most 500 | 212.3 | nA | ff_hot | 7.1121 | 212.3 | met on the schematic | extracted leaves, logic as cells |
 | Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met | extracted leaves |
-| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.92 | 36.982 | met | extracted leaves |
-| Servo standing current under mismatch | at most 50 | 30 | pA | tt sample 19 | 11.327 | 30 | met | extracted leaves |
+| Servo standing current, no DC pore current | at most 50 | 37.188 | pA | ff_hot | 12.921 | 37.188 | met | extracted leaves |
+| Servo standing current under mismatch | at most 50 | 28.522 | pA | tt sample 18 | 11.79 | 28.522 | met | extracted leaves |
 | Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met | extracted leaves |
-| CSA loop phase margin, reset open and closed | at least 50 | 66.241 | deg | ff_hot rst=1 | 66.241 | 68.799 | met | extracted leaves |
-| Differentiator loop phase margin | at least 50 | 90.421 | deg | ss_hot | 90.421 | 93.869 | met | extracted leaves |
-| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.903 | deg | ff_hot boost=1 idc=100p | 50.903 | 78.218 | met | extracted leaves |
-| Untrimmed input-node offset, error in the pore bias | no limit | 0.56206 | mV | tt, sigma of 20 samples | 0.56206 | 0.56206 | measured (stretch) | extracted leaves |
-| Model -3 dB bandwidth against the transistors | at most 10 | 1.5399 | % | ff_hot | 0.61235 | 1.5399 | met | model and extracted leaves |
+| CSA loop phase margin, reset open and closed | at least 50 | 66.247 | deg | ff_hot rst=1 | 66.247 | 68.816 | met | extracted leaves |
+| Differentiator loop phase margin | at least 50 | 90.467 | deg | ss_hot | 90.467 | 93.913 | met | extracted leaves |
+| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 57.26 | deg | ff_hot boost=1 idc=100p | 57.26 | 78.215 | met | extracted leaves |
+| Untrimmed input-node offset, error in the pore bias | no limit | 0.62191 | mV | tt, sigma of 20 samples | 0.62191 | 0.62191 | measured (stretch) | extracted leaves |
+| Model -3 dB bandwidth against the transistors | at most 10 | 2.7376 | % | ff_hot | 1.3314 | 2.7376 | met | model and extracted leaves |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 4.5784 | ns | tt | 4.5784 | 4.5784 | met | routed layout |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1309 | ns | tt | 0.1309 | 0.1309 | met | routed layout |
 | Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | missed (stretch) | extracted leaves |
-| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3938 | MHz | ss_hot | 1.3938 | 1.9958 | missed (stretch) | extracted leaves |
-| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.226 | pA | ff_hot ileak=-1n | 0.40313 | 3.226 | met | extracted leaves, the project's own row |
-| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.79995 | nA/V | ff_hot | 0.28955 | 0.79995 | met | extracted leaves, the project's own row |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0176 | pA | ss_hot | 3.5379 | 4.0176 | missed (stretch) | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 2 | 1.4069 | MHz | ss_hot | 1.4069 | 2.022 | missed (stretch) | extracted leaves |
+| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 5.0526 | pA | ff_hot ileak=-1n | 0.58657 | 5.0526 | met | extracted leaves, the project's own row |
+| Servo loop phase margin with BOOST high, DC pore current near IN's own leakage | at least 50 | 56.994 | deg | ff_hot boost=1 idc=75p | 56.994 | 64.453 | met | extracted leaves, the project's own row |
+| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 1.0635 | nA/V | ff_hot | 0.60836 | 1.0635 | met | extracted leaves, the project's own row |
 <!-- end of results -->
 
 The rows still open are listed with their reasons in `signoff/pending`.
-Every row is met at every corner with the core, the differentiator and the bias simulated from their extractions and the wires from the macro's, and the three planted faults of the channel and those of the drawn core, the differentiator and the macro are caught; signoff's status words no longer say 'schematic' except in the pd row, whose sequencer cells are the kit's netlists.
-The wake-up is read at the latest phase of PD's release; its worst figures, 3.23 pA (ff_hot) and 5.94 pA under mismatch (tt, +1 nA, sample 7), are under the 10 pA that the design allows itself, half the row's limit; under mismatch it read 8.29 pA at commit 6ed43cb, with the differentiator from its schematic, and the samples are now drawn on the extracted and merged leaves, a different netlist.
+Every row is met at every corner with the core, the differentiator and the bias simulated from their extractions and the wires from the macro's, and the four planted faults of the channel and those of the drawn core, the differentiator and the macro are caught; signoff's status words no longer say 'schematic' except in the pd row, whose sequencer cells are the kit's netlists.
+The wake-up is read at the latest phase of PD's release; its worst figures, 5.05 pA (ff_hot, −1 nA) and 8.87 pA under mismatch (tt, −1 nA, sample 1), are under the 10 pA that the design allows itself, half the row's limit; before the servo's stack capacitors they were 3.23 and 5.94 pA (CI's run at commit 229776d), and the drawing that added them moved the servo's logic tracks (`doc/failures.rst`, "The servo loop's margin near balance with BOOST high").
 On the whole extracted macro, with its sequencer on the kit's cells and CLK from a kit buffer running through the read, the wake-up reads 0.75 to 3.10 pA against the awake operating point and 0.82 to 3.23 pA from READY's rise, worst at ss_cold with −1 nA (rows macro_wakeup and macro_ready_valid of `signoff/macro.toml`, CI's run at commit 229776d); before the macro kept the clock off OUT it read 20.9 pA at tt (scratch run of the same bench on the extracted macro of commit 6e017d0).
-The power-down current is 212 nA at ff_hot, under half its limit, with the sequencer's seven flip-flops leaking most of the logic's 97 nA, and the servo loop's margin with BOOST high is 50.9° at ff_hot with 100 pA, 0.9° over its row.
+The power-down current is 212 nA at ff_hot, under half its limit, with the sequencer's seven flip-flops leaking most of the logic's 97 nA, and the servo loop's margin with BOOST high is 57.3° at ff_hot with 100 pA (pm_servo) and 57.0° at ff_hot with 75 pA where the DC pore current about cancels IN's own leakage (the project's own row pm_servo_balance, 10 to 75 pA); before the stacks' capacitors that band read 49.3° at worst (ss_cold, 10 pA; `doc/failures.rst`).
 The step on the whole extracted macro (macro_function, 7.5 to 12.5 MΩ), now on +1 nA of leakage after the wake-up read, read 9.03 to 11.08 MΩ over the corners and the four steps, 11.08 MΩ at worst at ss_hot, in CI's run at commit 229776d; on 100 pA of DC in its own bench it had read 9.04 to 11.32 MΩ at commit f039318.
 The input-referred gain from the channel's VDD pin is at most 0.80 nA/V at 100 kHz; from its VSS pin it is 125 to 149 nA/V (CI's run at commit 229776d), which no row judges yet (`doc/datasheet.md`, Supply rejection). A 10 mV step with 1 µs edges on the VDD pin reads 10.4 pA at tt (`make supply-step` at commit 86ba89c, outside CI).
 The servo's and the CSA's loop benches add a 1 pS shunt from every node to ground at ±3 nA and with RST high, where the drawn core's operating point did not converge without it under KLU; the servo loop bench has run without KLU since, and its shunt was kept as it was chosen (`doc/failures.rst`).
@@ -181,6 +182,8 @@ make test                                                   # the measurement te
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep`, `make supply-step` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
+`.ci/run` on a clean clone with an empty HOME at commit b2009da (the servo's stack capacitors) ended in SIGNOFF PASS for bias, csa_core, differentiator and the channel, with every planted fault of those caught, and the channel's table above comes from it; its macro configuration had not finished when this was written: the macro's wake bench, now on backward-Euler steps under ngspice's own solver because gear of order 2 stopped at clock edges on this drawing (`doc/failures.rst`), had run its eight cases for 20 minutes without a stop and without an end, which puts CI over its 30-minute and 150-CPU-minute bounds. So the macro's rows (macro_wakeup, macro_ready_valid, macro_function) are not yet judged on this drawing; the figures for them above are from commit 229776d. CI's run at commit fceed6e, with the previous recipe, ended in SIGNOFF PASS for the other four and stopped in two of the macro's eight cases.
+
 `.ci/run` on a clean clone with an empty HOME at commit 229776d, with all five configurations at once, took 1000 s of wall time on 8 cores and 117.7 minutes of CPU time, and ended in SIGNOFF PASS for bias, csa_core, differentiator, the channel and the macro, with every planted fault caught; the tables above come from that run. CI at commit 7d74acb (the macro's post refactored, RST's fall measured) took 1011 s and 118.8 CPU-minutes, with every figure as at 229776d. The macro's wake bench, eight runs of the whole macro of which four carry the steps, took the place of its step bench's four runs and costs about 23 CPU-minutes more on this machine (scratch runs: 50 against 27); at commit 78c4799 the same five configurations without it took 1222 s and 144.0 CPU-minutes on a slower machine (`doc/failures.rst`, CI's time).
 
 ## Layout of the repository

@@ -65,37 +65,38 @@ Before the macro's layout kept CLK and the PD track away from C_d and OUT, the s
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit 229776d. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
+Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit b2009da. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.143 | MOhm | tt | 10.023 | 10.143 | met | extracted leaves |
-| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.204 | MOhm | ss_hot | 9.0745 | 11.204 | met | extracted leaves |
-| -3 dB bandwidth, 100 pA DC | at least 1 | 1.3938 | MHz | ss_hot | 1.3938 | 1.9958 | met | extracted leaves |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | met | extracted leaves |
-| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.145 | MOhm | ss_hot | 9.1456 | 11.145 | met | extracted leaves |
-| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7963 | kHz | ss_hot | 3.7963 | 5.0313 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.226 | pA | ff_hot ileak=-1n | 0.19011 | 3.226 | met | extracted leaves |
-| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 5.9359 | pA | tt ileak=1n sample 7 | 0.75555 | 5.9359 | met | extracted leaves |
-| Supply current in power-down | at most 500 | 212.31 | nA | ff_hot | 7.098 | 212.31 | met on the schematic | extracted leaves, logic as cells |
+| Step transimpedance, +-500 pA steps, typical | at least 7.5, at most 12.5 | 10.034 | MOhm | tt | 10.009 | 10.034 | met | extracted leaves |
+| Step transimpedance, +-500 pA steps | at least 7.5, at most 12.5 | 11.161 | MOhm | ss_hot | 9.0567 | 11.161 | met | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 1 | 1.4069 | MHz | ss_hot | 1.4069 | 2.022 | met | extracted leaves |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 5 | 4.0176 | pA | ss_hot | 3.5379 | 4.0176 | met | extracted leaves |
+| Transimpedance at 100 kHz, untrimmed | at least 7.5, at most 12.5 | 11.075 | MOhm | ss_hot | 9.0447 | 11.075 | met | extracted leaves |
+| Servo high-pass corner, 100 pA DC | at least 2, at most 8 | 3.7396 | kHz | ss_hot | 3.7396 | 4.9175 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, input-referred | at most 20 | 5.0526 | pA | ff_hot ileak=-1n | 0.54616 | 5.0526 | met | extracted leaves |
+| Output error 50 us after power-down release, 1 nA leakage, under mismatch | at most 20 | 8.8697 | pA | tt ileak=-1n sample 1 | 0.77395 | 8.8697 | met | extracted leaves |
+| Supply current in power-down | at most 500 | 212.3 | nA | ff_hot | 7.1121 | 212.3 | met on the schematic | extracted leaves, logic as cells |
 | Active power | at most 2.3 | 0.75201 | mW | tt | 0.75201 | 0.75201 | met | extracted leaves |
-| Servo standing current, no DC pore current | at most 50 | 36.982 | pA | ff_hot | 12.92 | 36.982 | met | extracted leaves |
-| Servo standing current under mismatch | at most 50 | 30 | pA | tt sample 19 | 11.327 | 30 | met | extracted leaves |
+| Servo standing current, no DC pore current | at most 50 | 37.188 | pA | ff_hot | 12.921 | 37.188 | met | extracted leaves |
+| Servo standing current under mismatch | at most 50 | 28.522 | pA | tt sample 18 | 11.79 | 28.522 | met | extracted leaves |
 | Servo range, the lesser of source and sink | at least 3 | 4.032 | nA | ss_cold | 4.032 | 4.2 | met | extracted leaves |
-| CSA loop phase margin, reset open and closed | at least 50 | 66.241 | deg | ff_hot rst=1 | 66.241 | 68.799 | met | extracted leaves |
-| Differentiator loop phase margin | at least 50 | 90.421 | deg | ss_hot | 90.421 | 93.869 | met | extracted leaves |
-| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 50.903 | deg | ff_hot boost=1 idc=100p | 50.903 | 78.218 | met | extracted leaves |
-| Untrimmed input-node offset, error in the pore bias | no limit | 0.56206 | mV | tt, sigma of 20 samples | 0.56206 | 0.56206 | measured (stretch) | extracted leaves |
-| Model -3 dB bandwidth against the transistors | at most 10 | 1.5399 | % | ff_hot | 0.61235 | 1.5399 | met | model and extracted leaves |
+| CSA loop phase margin, reset open and closed | at least 50 | 66.247 | deg | ff_hot rst=1 | 66.247 | 68.816 | met | extracted leaves |
+| Differentiator loop phase margin | at least 50 | 90.467 | deg | ss_hot | 90.467 | 93.913 | met | extracted leaves |
+| Servo loop phase margin over the DC current range, boost off and on | at least 50 | 57.26 | deg | ff_hot boost=1 idc=100p | 57.26 | 78.215 | met | extracted leaves |
+| Untrimmed input-node offset, error in the pore bias | no limit | 0.62191 | mV | tt, sigma of 20 samples | 0.62191 | 0.62191 | measured (stretch) | extracted leaves |
+| Model -3 dB bandwidth against the transistors | at most 10 | 2.7376 | % | ff_hot | 1.3314 | 2.7376 | met | model and extracted leaves |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Sequencer reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 4.5784 | ns | tt | 4.5784 | 4.5784 | met | routed layout |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1309 | ns | tt | 0.1309 | 0.1309 | met | routed layout |
 | Routed design rule violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed layout |
-| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0457 | pA | ss_hot | 3.5733 | 4.0457 | missed (stretch) | extracted leaves |
-| -3 dB bandwidth, 100 pA DC | at least 2 | 1.3938 | MHz | ss_hot | 1.3938 | 1.9958 | missed (stretch) | extracted leaves |
-| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 3.226 | pA | ff_hot ileak=-1n | 0.40313 | 3.226 | met | extracted leaves, the project's own row |
-| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 0.79995 | nA/V | ff_hot | 0.28955 | 0.79995 | met | extracted leaves, the project's own row |
+| Output noise 1 to 100 kHz over 10 MOhm, 100 pA DC | at most 3.5 | 4.0176 | pA | ss_hot | 3.5379 | 4.0176 | missed (stretch) | extracted leaves |
+| -3 dB bandwidth, 100 pA DC | at least 2 | 1.4069 | MHz | ss_hot | 1.4069 | 2.022 | missed (stretch) | extracted leaves |
+| Output error from READY's rise to 55 us after power-down release, 1 nA leakage, input-referred | at most 20 | 5.0526 | pA | ff_hot ileak=-1n | 0.58657 | 5.0526 | met | extracted leaves, the project's own row |
+| Servo loop phase margin with BOOST high, DC pore current near IN's own leakage | at least 50 | 56.994 | deg | ff_hot boost=1 idc=75p | 56.994 | 64.453 | met | extracted leaves, the project's own row |
+| Input-referred supply gain from the channel's VDD pin at 100 kHz, 100 pA DC | at most 2 | 1.0635 | nA/V | ff_hot | 0.60836 | 1.0635 | met | extracted leaves, the project's own row |
 <!-- end of results -->
 
 The drawn core's own row, the CSA's phase margin on csa_core alone from its extraction, is judged in a configuration of its own, which also requires its DRC and LVS to be clean; it read 65.61° at worst (ff_hot, RST high) in `signoff run signoff/csa_core.toml` at commit 86ba89c, which ended in SIGNOFF PASS.
@@ -220,7 +221,7 @@ The drawn core (the CSA, the servo, C_int and the reset switch) is 206.5 µm by 
 
 The channel is one hard macro, `lizard_ohm_macro`, 227.0 µm by 311.2 µm (70,664 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
 Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and runs the macro's wake bench on the extracted macro at every corner (above), whose runs with +1 nA go on with the four ±500 pA steps, 10 µs apart from 56.5 µs after PD's release.
-In CI's run at commit 229776d the macro's transimpedance read 9.03 to 11.08 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.08 MΩ at worst at ss_hot, and its wake-up 3.10 pA and from READY's rise 3.23 pA at worst (rows macro_wakeup and macro_ready_valid, at most 20 pA), both at ss_cold with −1 nA.
+The macro's rows have not been judged on the drawing with the servo's stack capacitors: its wake bench stopped at clock edges under its earlier recipe and had not finished under the present one when CI's run at commit b2009da was read (README). On the drawing before the capacitors (CI's run at commit 229776d) the macro's transimpedance read 9.03 to 11.08 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.08 MΩ at worst at ss_hot, and its wake-up 3.10 pA and from READY's rise 3.23 pA at worst (rows macro_wakeup and macro_ready_valid, at most 20 pA), both at ss_cold with −1 nA.
 The sequencer's strip is mirrored so that its pins face away from the differentiator, and READY and CLK leave it straight to the right edge; the PD pin's track lies by the core and OUT's is the channel's top track, because the sequencer couples each clock edge into its own PD input.
 
 | Pins | Edge | Layer |
