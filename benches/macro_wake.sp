@@ -7,14 +7,13 @@
 * READY has risen; the step post's windows (2 us before an edge, 1 to 3 us after it) fit between them.
 .param ileak=1n pd_phase=0.005 t_release={pd_phase * 1u + 4.5u} clock_buffer=1
 .csparam t_stop={ileak > 0 ? 94.5u : 59.7u}
-* Tight tolerance, as in the channel's benches. Backward-Euler steps (gear of order 1) with a truncation-error
-* factor of 1, a step limit of 10 ns and ngspice's own solver (Sparse), as the macro's cells need: with a factor
-* of 3 or 7, under trap or under a 50 ns limit the run stopped with 'timestep too small' at a clock edge at one
-* corner or another, and on the drawing with the servo's stack capacitors so did gear of order 2 under KLU or
-* Sparse, with or without a shunt from every node to ground (doc/failures.rst, "The macro's wake bench stops
-* at a clock edge").
+* Tight tolerance, as in the channel's benches. Gear integration with a truncation-error factor of 1 and a
+* step limit of 10 ns, as the macro's cells need: with a factor of 3 or 7, under trap, or under a 50 ns limit
+* the run stopped with 'timestep too small' at a clock edge at one corner or another, even with 1 fS from
+* every node to ground (doc/failures.rst, "The macro's wake bench stops at a clock edge").
 .option reltol=1e-4
-.option method=gear trtol=1 maxord=1
+.option klu
+.option method=gear trtol=1
 .include fixture.spice
 
 * The awake channel's operating point comes first, from each source's dc value: the analog supply up, PD and

@@ -379,7 +379,8 @@ Where both gmins ran, at ss_cold with a shunt, the wake-up error read the same t
 On the drawings with the servo's stack capacitors that recipe stopped again, at node vcm at clock edges: in CI's run at commit fceed6e at ss_hot with +1 nA and ff_hot with -1 nA, and on the later drawings at ff_hot with -1 nA in the operating point itself and at ss_cold with +1 nA.
 Scratch runs of the whole bench or of its stopping cases, each on one drawing: with 1 fS from every node, under KLU, three of eight stopped (tt and ss_hot with +1 nA in the transient, ss_cold with +1 nA in the operating point), and with 10 fS under KLU so did ff_hot with -1 nA; a 5 ns step limit, Sparse in place of KLU, and more Newton iterations for each time point (itl4 = 50) each still stopped at one case or another; Sparse with 1 fS stopped at ss_cold with +1 nA in the operating point, with 1 fS in the transient alone at tt with -1 nA, and with the direct Newton attempt allowed at tt and ss_cold with -1 nA.
 Sparse with 10 fS from every node (6.5 fA at IN) stopped at three cases; with KLU and gear of order 1 (backward Euler) ff_hot with -1 nA stopped in the operating point.
-Gear of order 1 under Sparse, with no shunt, ran 15 minutes of all eight cases without a stop before that scratch run was ended for CI's; the bench uses it from commit 9d1a29a, and CI's run judges every case (README).
+Gear of order 1 under Sparse, with no shunt, ran 15 minutes of all eight cases without a stop in a scratch run, and the bench used it at commit 9d1a29a; in CI's run at commit b2009da it stopped at ss_cold with +1 nA, 26.5 us into the run, after about 20 minutes, with no case finished, several times slower than gear of order 2.
+The bench is back on gear of order 2 under KLU, which is within CI's time, and the macro's rows stay unjudged on this drawing until a recipe runs every case (README).
 At a clock edge the macro's time points also lay closer than the nine figures that wrdata prints, so that one time was written three times with different values, which the post refuses; the bench writes fifteen figures.
 
 The awake operating point beside a co-simulated sequencer

@@ -182,7 +182,7 @@ make test                                                   # the measurement te
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep`, `make supply-step` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
-`.ci/run` on a clean clone with an empty HOME at commit b2009da (the servo's stack capacitors) ended in SIGNOFF PASS for bias, csa_core, differentiator and the channel, with every planted fault of those caught, and the channel's table above comes from it; its macro configuration had not finished when this was written: the macro's wake bench, now on backward-Euler steps under ngspice's own solver because gear of order 2 stopped at clock edges on this drawing (`doc/failures.rst`), had run its eight cases for 20 minutes without a stop and without an end, which puts CI over its 30-minute and 150-CPU-minute bounds. So the macro's rows (macro_wakeup, macro_ready_valid, macro_function) are not yet judged on this drawing; the figures for them above are from commit 229776d. CI's run at commit fceed6e, with the previous recipe, ended in SIGNOFF PASS for the other four and stopped in two of the macro's eight cases.
+`.ci/run` on a clean clone with an empty HOME at commit b2009da (the servo's stack capacitors) ended in SIGNOFF PASS for bias, csa_core, differentiator and the channel, with every planted fault of those caught, and the channel's table above comes from it; its macro configuration did not pass: the macro's wake bench, on backward-Euler steps under ngspice's own solver at that commit because gear of order 2 stopped at clock edges on this drawing, stopped too (ss_cold, +1 nA, after about 20 minutes with no case finished), and the bench is back on gear of order 2 under KLU (`doc/failures.rst`, "The macro's wake bench stops at a clock edge"). So the macro's rows (macro_wakeup, macro_ready_valid, macro_function) are not yet judged on this drawing; the figures for them above are from commit 229776d. CI's run at commit fceed6e, with gear of order 2, ended in SIGNOFF PASS for the other four and stopped in two of the macro's eight cases; CI is therefore not green on this drawing.
 
 `.ci/run` on a clean clone with an empty HOME at commit 229776d, with all five configurations at once, took 1000 s of wall time on 8 cores and 117.7 minutes of CPU time, and ended in SIGNOFF PASS for bias, csa_core, differentiator, the channel and the macro, with every planted fault caught; the tables above come from that run. CI at commit 7d74acb (the macro's post refactored, RST's fall measured) took 1011 s and 118.8 CPU-minutes, with every figure as at 229776d. The macro's wake bench, eight runs of the whole macro of which four carry the steps, took the place of its step bench's four runs and costs about 23 CPU-minutes more on this machine (scratch runs: 50 against 27); at commit 78c4799 the same five configurations without it took 1222 s and 144.0 CPU-minutes on a slower machine (`doc/failures.rst`, CI's time).
 

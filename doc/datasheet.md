@@ -221,7 +221,7 @@ The drawn core (the CSA, the servo, C_int and the reset switch) is 206.5 µm by 
 
 The channel is one hard macro, `lizard_ohm_macro`, 227.0 µm by 311.2 µm (70,664 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
 Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and runs the macro's wake bench on the extracted macro at every corner (above), whose runs with +1 nA go on with the four ±500 pA steps, 10 µs apart from 56.5 µs after PD's release.
-The macro's rows have not been judged on the drawing with the servo's stack capacitors: its wake bench stopped at clock edges under its earlier recipe and had not finished under the present one when CI's run at commit b2009da was read (README). On the drawing before the capacitors (CI's run at commit 229776d) the macro's transimpedance read 9.03 to 11.08 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.08 MΩ at worst at ss_hot, and its wake-up 3.10 pA and from READY's rise 3.23 pA at worst (rows macro_wakeup and macro_ready_valid, at most 20 pA), both at ss_cold with −1 nA.
+The macro's rows have not been judged on the drawing with the servo's stack capacitors: its wake bench stops at clock edges under every recipe tried (README). On the drawing before the capacitors (CI's run at commit 229776d) the macro's transimpedance read 9.03 to 11.08 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.08 MΩ at worst at ss_hot, and its wake-up 3.10 pA and from READY's rise 3.23 pA at worst (rows macro_wakeup and macro_ready_valid, at most 20 pA), both at ss_cold with −1 nA.
 The sequencer's strip is mirrored so that its pins face away from the differentiator, and READY and CLK leave it straight to the right edge; the PD pin's track lies by the core and OUT's is the channel's top track, because the sequencer couples each clock edge into its own PD input.
 
 | Pins | Edge | Layer |
