@@ -471,17 +471,17 @@ class Mirror:
     """Diode-connected mirror fingers in pairs of rows around one shared gate bar, the lower row's gates up
     and the upper row's down. Drains on the gate's own net cross the bar on Metal1 and sources reach the
     taps on Metal1, so the gate net has no strap or track over the array. pairs holds (lower, upper) rows,
-    each a list of segments (lead, body) with one gate net: the lead (an output stack) sits in one row
-    only, and the bodies line up in every row. Each segment ends in a contacted poly tab, where the block
-    takes the gate net; the node between two stacked diodes (middle) runs on Metal2 along each row."""
+    each a list of segments of units with one gate net, lined up in every row. Each segment ends in a
+    contacted poly tab, where the block takes the gate net; the node between two stacked diodes (middle)
+    runs on Metal2 along each row."""
 
     TAB = 0.8
     BAR_LOW, BAR_HIGH = 0.37, 0.67
     UPPER_ROW = 0.74
 
-    def __init__(self, name, devices, kind, pairs, middle=None, exports=(), gap_below=0.0):
+    def __init__(self, name, devices, kind, pairs, middle=None, gap_below=0.0):
         self.name, self.devices, self.kind, self.pairs = name, devices, kind, pairs
-        self.middle, self.exports, self.gap_below = middle, exports, gap_below
+        self.middle, self.gap_below = middle, gap_below
         self.shift, self.flush = 0.0, True
         self.bulk = "VDD" if kind == "pmos" else "VSS"
         self.channels, self.slots = set(), []
@@ -498,15 +498,8 @@ class Mirror:
         units = [[("at", 0.0)] for _ in specs]
         self.tabs = []
         for segment in range(len(specs[0])):
-            starts = []
             for index, spec in enumerate(specs):
-                lead, body = spec[segment]
-                planned = self._row(units[index] + lead + body)
-                starts.append(planned.places[len(planned.places) - len(body)][1])
-            start = max(starts)
-            for index, spec in enumerate(specs):
-                lead, body = spec[segment]
-                units[index] += lead + ([] if starts[index] == start else [("at", start)]) + body
+                units[index] += spec[segment]
             end = max(self._row(row).width for row in units)
             self.tabs.append((end + 0.3, end + 0.3 + self.TAB))
             units = [row + [("at", end + 0.6 + self.TAB)] for row in units]
@@ -531,20 +524,12 @@ class Mirror:
                 self.bar_y[side] = y + (self.BAR_LOW + self.BAR_HIGH) / 2
                 self.pins.append(Pin(self._gate_net(number, segment), "bar", x0, x1,
                                      y + self.BAR_LOW, y + self.BAR_HIGH, side))
-            for level, row in enumerate(self._pair(number)):
-                for strip in self._strips(row):
-                    if strip.net in self.exports:
-                        side = f"{strip.net}_{number}_{level}"
-                        y_strip = y + level * self.UPPER_ROW + (strip.y0 + strip.y1) / 2
-                        self.bar_y[side] = y_strip
-                        self.pins.append(Pin(strip.net, "bar", -0.9, strip.x1, y_strip - 0.13, y_strip + 0.13, side))
 
     def _pair(self, number):
         return self.rows[2 * number:2 * number + 2]
 
     def _gate_net(self, number, segment):
-        _, body = self.pairs[number][0][segment]
-        return self.devices[body[0][0]]["nets"][1]
+        return self.devices[self.pairs[number][0][segment][0][0]]["nets"][1]
 
     def _on_bar(self, number, strip):
         return any(strip.net == self._gate_net(number, segment) for segment in range(len(self.tabs)))
@@ -587,9 +572,6 @@ class Mirror:
                     elif self._on_bar(number, strip):
                         canvas.box(METAL[1], x0, min(low, bar - 0.13), x1, max(high, bar + 0.13))
                         canvas.square(CONT, CONT_SIZE, x, bar)
-                    elif strip.net not in self.exports:
-                        # a lead's inner node, grown to the least Metal1 area
-                        canvas.box(METAL[1], x0 - 0.025, (low + high) / 2 - 0.225, x1 + 0.025, (low + high) / 2 + 0.225)
                 if self.middle is not None:
                     xs = [strip.x for strip in self._strips(row) if strip.net == self.middle]
                     y_line = row_y + 0.15
@@ -794,7 +776,7 @@ class Block:
         return used
 
     def _beside_switching(self, busy, row, piece, slot):
-        """A held net's track (a quiet net, or C_s's own plate) and a switching net's keep an empty track
+        """A held net's track (a quiet net, C_s's plate, R_b's middle or VCM) and a switching net's keep an empty track
         between them where they run side by side: adjacent, boost_b's track along hold's picked up 0.9 fF
         and stepped the current at IN at BOOST's fall"""
         def kind(net):
@@ -1199,10 +1181,10 @@ def draw_servo(layout, kit):
         return units + ([(lower, 1, "s"), (upper, 1, "s")] if count % 2 else [])
 
     sink_counts = split(devices["Xsink_mirror_0"]["ng"], MIRROR_ROWS_N)
-    sink_rows = [[([], series("Xsink_mirror_0", "Xsink_mirror_1", count))] for count in sink_counts]
+    sink_rows = [[series("Xsink_mirror_0", "Xsink_mirror_1", count)] for count in sink_counts]
     source_counts = {name: split(devices[name]["ng"], MIRROR_ROWS_P)
                      for name in ("Xsource_mirror_0", "Xreplica_mirror_0")}
-    source_rows = [[([], [(name, counts[row], "s")]) for name, counts in source_counts.items()]
+    source_rows = [[[(name, counts[row], "s")] for name, counts in source_counts.items()]
                    for row in range(MIRROR_ROWS_P)]
 
     # Each output stack in a row of its own beside its mirror, IN's strip at the left end by IN's spine, so
