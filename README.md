@@ -157,9 +157,9 @@ Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit b2009da
 
 The rows still open are listed with their reasons in `signoff/pending`.
 Every row is met at every corner with the core, the differentiator and the bias simulated from their extractions and the wires from the macro's, and the four planted faults of the channel and those of the drawn core, the differentiator and the macro are caught; signoff's status words no longer say 'schematic' except in the pd row, whose sequencer cells are the kit's netlists.
-The wake-up is read at the latest phase of PD's release; its worst figures, 5.05 pA (ff_hot, −1 nA) and 8.87 pA under mismatch (tt, −1 nA, sample 1), are under the 10 pA that the design allows itself, half the row's limit; before the servo's stack capacitors they were 3.23 and 5.94 pA (CI's run at commit 229776d), and the drawing that added them moved the servo's logic tracks (`doc/failures.rst`, "The servo loop's margin near balance with BOOST high").
+The wake-up is read at the latest phase of PD's release; its worst figures, 5.05 pA (ff_hot, −1 nA) and 8.87 pA under mismatch (tt, −1 nA, sample 1; CI's run at commit b2009da, extracted leaves), are under the 10 pA that the design allows itself, half the row's limit; before the servo's stack capacitors they were 3.23 and 5.94 pA (CI's run at commit 229776d), and the drawing that added them moved the servo's logic tracks (`doc/failures.rst`, "The servo loop's margin near balance with BOOST high").
 On the whole extracted macro, with its sequencer on the kit's cells and CLK from a kit buffer running through the read, the wake-up reads 0.75 to 3.10 pA against the awake operating point and 0.82 to 3.23 pA from READY's rise, worst at ss_cold with −1 nA (rows macro_wakeup and macro_ready_valid of `signoff/macro.toml`, CI's run at commit 229776d); before the macro kept the clock off OUT it read 20.9 pA at tt (scratch run of the same bench on the extracted macro of commit 6e017d0).
-The power-down current is 212 nA at ff_hot, under half its limit, with the sequencer's seven flip-flops leaking most of the logic's 97 nA, and the servo loop's margin with BOOST high is 57.3° at ff_hot with 100 pA (pm_servo) and 57.0° at ff_hot with 75 pA where the DC pore current about cancels IN's own leakage (the project's own row pm_servo_balance, 10 to 75 pA); before the stacks' capacitors that band read 49.3° at worst (ss_cold, 10 pA; `doc/failures.rst`).
+The power-down current is 212 nA at ff_hot, under half its limit, with the sequencer's seven flip-flops leaking most of the logic's 97 nA, and the servo loop's margin with BOOST high is 57.3° at ff_hot with 100 pA (pm_servo; CI's run at commit b2009da, extracted leaves) and 57.0° at ff_hot with 75 pA where the DC pore current about cancels IN's own leakage (the project's own row pm_servo_balance, 10 to 75 pA); before the stacks' capacitors that band read 49.3° at worst (ss_cold, 10 pA; scratch run of loop_servo on the extracted core at commit 5980775, `doc/failures.rst`).
 The step on the whole extracted macro (macro_function, 7.5 to 12.5 MΩ), now on +1 nA of leakage after the wake-up read, read 9.03 to 11.08 MΩ over the corners and the four steps, 11.08 MΩ at worst at ss_hot, in CI's run at commit 229776d; on 100 pA of DC in its own bench it had read 9.04 to 11.32 MΩ at commit f039318.
 The input-referred gain from the channel's VDD pin is at most 0.80 nA/V at 100 kHz; from its VSS pin it is 125 to 149 nA/V (CI's run at commit 229776d), which no row judges yet (`doc/datasheet.md`, Supply rejection). A 10 mV step with 1 µs edges on the VDD pin reads 10.4 pA at tt (`make supply-step` at commit 86ba89c, outside CI).
 The servo's and the CSA's loop benches add a 1 pS shunt from every node to ground at ±3 nA and with RST high, where the drawn core's operating point did not converge without it under KLU; the servo loop bench has run without KLU since, and its shunt was kept as it was chosen (`doc/failures.rst`).
