@@ -11,8 +11,9 @@
 * step limit of 10 ns, as the macro's cells need: with a factor of 3 or 7, under trap, or under a 50 ns limit
 * the run stopped with 'timestep too small' at a clock edge at one corner or another, even with 1 fS from
 * every node to ground (doc/failures.rst, "The macro's wake bench stops at a clock edge").
+* ngspice's own solver, not KLU: under KLU the awake operating point at ff_hot with -1 nA failed every
+* fallback on this drawing, and it converged when only the order of the netlist's lines changed.
 .option reltol=1e-4
-.option klu
 .option method=gear trtol=1
 .include fixture.spice
 
@@ -26,7 +27,31 @@ vlogic dvdd 0 dc 0 pwl(0 0 {t_supply} {vdd})
 * source itself
 vpd pd_source 0 dc 0 pwl(0 0 {t_supply} {vdd} {t_release} {vdd} {t_release + 2n} 0)
 rpd pd_source pd 1k
-vclk clk_source 0 dc 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+* CLK's source is a 2 ns pulse from 0 to VDD, rising at 0.5 us and every microsecond after and falling 0.5 us
+* later, written as twenty steps of VDD/20 in series, each with 0.1 ns edges and 0.1 ns after the one before:
+* their sum is the same ramp, and each step's corners are breakpoints, so that no time step within an edge is
+* longer than 0.1 ns. With the pulse as one source the run stopped with 'timestep too small' at the start of an
+* edge in one case or another, where the step had grown to about 0.3 ns as the buffer began to switch.
+vclk_0 clk_source clk_step_1 dc 0 pulse(0 {vdd / 20} {0.5u + 0 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_1 clk_step_1 clk_step_2 dc 0 pulse(0 {vdd / 20} {0.5u + 1 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_2 clk_step_2 clk_step_3 dc 0 pulse(0 {vdd / 20} {0.5u + 2 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_3 clk_step_3 clk_step_4 dc 0 pulse(0 {vdd / 20} {0.5u + 3 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_4 clk_step_4 clk_step_5 dc 0 pulse(0 {vdd / 20} {0.5u + 4 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_5 clk_step_5 clk_step_6 dc 0 pulse(0 {vdd / 20} {0.5u + 5 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_6 clk_step_6 clk_step_7 dc 0 pulse(0 {vdd / 20} {0.5u + 6 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_7 clk_step_7 clk_step_8 dc 0 pulse(0 {vdd / 20} {0.5u + 7 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_8 clk_step_8 clk_step_9 dc 0 pulse(0 {vdd / 20} {0.5u + 8 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_9 clk_step_9 clk_step_10 dc 0 pulse(0 {vdd / 20} {0.5u + 9 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_10 clk_step_10 clk_step_11 dc 0 pulse(0 {vdd / 20} {0.5u + 10 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_11 clk_step_11 clk_step_12 dc 0 pulse(0 {vdd / 20} {0.5u + 11 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_12 clk_step_12 clk_step_13 dc 0 pulse(0 {vdd / 20} {0.5u + 12 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_13 clk_step_13 clk_step_14 dc 0 pulse(0 {vdd / 20} {0.5u + 13 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_14 clk_step_14 clk_step_15 dc 0 pulse(0 {vdd / 20} {0.5u + 14 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_15 clk_step_15 clk_step_16 dc 0 pulse(0 {vdd / 20} {0.5u + 15 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_16 clk_step_16 clk_step_17 dc 0 pulse(0 {vdd / 20} {0.5u + 16 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_17 clk_step_17 clk_step_18 dc 0 pulse(0 {vdd / 20} {0.5u + 17 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_18 clk_step_18 clk_step_19 dc 0 pulse(0 {vdd / 20} {0.5u + 18 * 0.1n} 0.1n 0.1n 0.4999u 1u)
+vclk_19 clk_step_19 0 dc 0 pulse(0 {vdd / 20} {0.5u + 19 * 0.1n} 0.1n 0.1n 0.4999u 1u)
 vclock_supply vdd_clock 0 dc {vdd} pwl(0 0 {t_supply} {vdd})
 xclock_buffer clk_buffered clk_source vdd_clock 0 sg13g2_buf_1
 rclk_buffered clk_buffered clk {clock_buffer ? 1k : 1t}
