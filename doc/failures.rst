@@ -380,7 +380,18 @@ On the drawings with the servo's stack capacitors that recipe stopped again, at 
 Scratch runs of the whole bench or of its stopping cases, each on one drawing: with 1 fS from every node, under KLU, three of eight stopped (tt and ss_hot with +1 nA in the transient, ss_cold with +1 nA in the operating point), and with 10 fS under KLU so did ff_hot with -1 nA; a 5 ns step limit, Sparse in place of KLU, and more Newton iterations for each time point (itl4 = 50) each still stopped at one case or another; Sparse with 1 fS stopped at ss_cold with +1 nA in the operating point, with 1 fS in the transient alone at tt with -1 nA, and with the direct Newton attempt allowed at tt and ss_cold with -1 nA.
 Sparse with 10 fS from every node (6.5 fA at IN) stopped at three cases; with KLU and gear of order 1 (backward Euler) ff_hot with -1 nA stopped in the operating point.
 Gear of order 1 under Sparse, with no shunt, ran 15 minutes of all eight cases without a stop in a scratch run, and the bench used it at commit 9d1a29a; in CI's run at commit b2009da it stopped at ss_cold with +1 nA, 26.5 us into the run, after about 20 minutes, with no case finished, several times slower than gear of order 2.
-The bench is back on gear of order 2 under KLU, which is within CI's time, and the macro's rows stay unjudged on this drawing until a recipe runs every case (README).
+The bench went back to gear of order 2 under KLU (commit 2bebf51), which is within CI's time, and in CI's run at commit c731fa0 it stopped again at ss_cold with +1 nA, at 46.50079 us, and gave no figure in one case with -1 nA (CI's summary did not name it; under KLU the operating point alone at ff_hot with -1 nA fails, below).
+
+A scratch rerun of the ss_cold case on the same drawing stopped at the same time point: 0.79 ns into a rising edge of the clock source, where after the edge's breakpoint ngspice's step had grown from 0.04 to 0.28 ns as the kit buffer's input stage began to switch, and every shorter step after it failed too, down to 1e-19 s.
+The buffer had not yet switched and the last point written held no node out of bounds (all 2896 nodes read), and the same case ran to the end, with the same figures, when only the order of the netlist's device lines changed (sorted, or sorted backwards), under ngspice's own solver (Sparse) in place of KLU, and with a 9.9 ns step limit in place of 10 ns: ready_error_pa read 1.4319 to 1.4347 pA and the four steps 10.9468 to 10.961 MOhm in all four.
+So the stops are accidents of the step sequence and the solver's pivots, met where one long step meets a switching cell.
+ngspice's source (a public copy, read for this; not checked against version 45) starts each retry after a failed time point from the last Newton iterate rather than the last point accepted, and its OSDI devices are evaluated at that iterate, which would explain why no shorter step recovered; this was not shown on this run.
+Under KLU the awake operating point at ff_hot with -1 nA failed every fallback (gmin stepping, source stepping, the transient fallback) with 'singular matrix' warnings at inner nodes of the servo, and converged when only the order of the lines changed, and under Sparse at all eight cases.
+
+The bench now runs under Sparse, and its clock source is the same 2 ns pulse written as twenty steps of VDD/20 in series, each with 0.1 ns edges and 0.1 ns after the one before, so that each step's corners are breakpoints and no time step within an edge passes 0.1 ns.
+On the drawing of commit c731fa0 (scratch runs with the deck of commit 4e0e0ca, extracted macro) all eight of the rows' cases ran to the end, and so did seven of the eight with the 2 ns source in place of the buffer (make macro-wake) and the leakage sweep at tt at -0.3, 0 and +0.3 nA, which had stopped at 0 and +0.3 nA before; the eighth, the 2 ns source at ss_cold with +1 nA, lost its awake operating point to the transient fallback (OUT at 2.6 mV), which the post refuses.
+The operating point alone, under the bench's options, converged in 47 of 48 variants (four corners, both leakages, both clock sources, three orders of the lines); pivrel = 0.1 failed 2, a gmin of 1 pS failed 8, and with the direct Newton attempt allowed 1 failed. That stop is open in ``signoff/pending``.
+The eight cases took about 64 CPU-minutes with eight at once, against about 50 under KLU with one 2 ns source.
 At a clock edge the macro's time points also lay closer than the nine figures that wrdata prints, so that one time was written three times with different values, which the post refuses; the bench writes fifteen figures.
 
 The awake operating point beside a co-simulated sequencer
@@ -450,3 +461,4 @@ CI's runs: 1964 s and 227.9 CPU-minutes at commit 892b84c (step limits, fits and
 The macro's wake bench added eight runs of the whole macro with its sequencer on transistors, which take about nine times as long for each microsecond as the channel's co-simulated runs; a 50 ns step limit, which would have saved a quarter to a third, stopped at clock edges (above, "The macro's wake bench stops at a clock edge").
 The macro's step bench was folded into the wake bench's runs with +1 nA, which go on with the four steps after the read, so that its four runs of 105 us went; in scratch runs on the machine of CI's run at commit 229776d the macro's benches took 50 CPU-minutes against 27 before.
 That run, with all five configurations, took 1000 s and 117.7 CPU-minutes on that machine; the same code has not been run on the slower machine of the earlier runs, where, scaled by the earlier figures, it would come near or over the 150-minute bound.
+With the servo's stack capacitors and the wake bench under ngspice's own solver with CLK's edges in 0.1 ns steps, CI's run at commit 4e0e0ca took 1205 s and 140.2 CPU-minutes, 6.5 % under the CPU bound.

@@ -65,7 +65,8 @@ The script also writes the macro's LEF abstract (size, every port on its metal, 
 Its configuration, `signoff/macro.toml`, runs DRC and LVS on the whole macro with the sequencer's kit cells, checks the LEF, runs the macro's wake bench (`benches/macro_wake.sp`) on the extracted macro at every corner with ±1 nA of leakage, and plants a fault that swaps the core's RST and BOOST lines, which LVS must catch.
 The wake bench wakes the macro through its own sequencer, simulated from its routed netlist on the kit's cells with the flow's wire capacitances in place of its extracted transistors, with CLK from the kit's sg13g2_buf_1 through 1 kΩ running through the read, and reads OUT against the awake channel's own operating point, found first in the same run; its rows are macro_wakeup and macro_ready_valid, the wakeup and ready_valid rows on the whole macro.
 With +1 nA the run goes on with the channel's four ±500 pA steps, 10 µs apart from 56.5 µs after PD's release (the channel's start 148 µs after it), for the third row, macro_function.
-`make macro-wake` runs the same bench with CLK from a 2 ns source, outside CI, and at tt with −0.3, 0 and +0.3 nA, where the runs at 0 and +0.3 nA stop at a clock edge with 'timestep too small' (open in `signoff/pending`).
+`make macro-wake` runs the same bench with CLK from a 2 ns source, outside CI, and at tt with −0.3, 0 and +0.3 nA; in scratch runs with the deck of commit 4e0e0ca the three leakages and seven of the eight 2 ns cases ran to the end, and the eighth (ss_cold, +1 nA) lost its awake operating point to ngspice's transient fallback (open in `signoff/pending`).
+The bench runs under ngspice's own solver, and its clock source is one 2 ns ramp written as twenty 0.1 ns steps in series, so that no time step within an edge passes 0.1 ns: with one pulse source, and under KLU, the run stopped with 'timestep too small' at a clock edge or in the operating point in one case or another, as accidents of the step sequence and the solver's pivots (`doc/failures.rst`, "The macro's wake bench stops at a clock edge").
 `make wires` subtracts each leaf's own extraction from the macro's, and `spice/channel.spice` takes what is left on the nets between the leaves as its wire capacitances: about 15 fF on IN, 32 fF on CSAOUT and 13 fF on OUT, of which 13.1 fF couples CSAOUT to VCM; every coupling of CLK to a channel net stays in the list, however small (3.6 fF to PD, 0.06 fF to BOOST and 0.03 fF to RST), and CLK is a port of the channel, which the transient benches drive with their clock.
 
 ![Layout of the macro](doc/lizard_ohm_macro.png)
@@ -121,7 +122,7 @@ Hold PD high until the supply, the bias and the clock are valid.
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit b2009da. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
+Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit 4e0e0ca. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -158,9 +159,9 @@ Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit b2009da
 The rows still open are listed with their reasons in `signoff/pending`.
 Every row is met at every corner with the core, the differentiator and the bias simulated from their extractions and the wires from the macro's, and the four planted faults of the channel and those of the drawn core, the differentiator and the macro are caught; signoff's status words no longer say 'schematic' except in the pd row, whose sequencer cells are the kit's netlists.
 The wake-up is read at the latest phase of PD's release; its worst figures, 5.05 pA (ff_hot, −1 nA) and 8.87 pA under mismatch (tt, −1 nA, sample 1; CI's run at commit b2009da, extracted leaves), are under the 10 pA that the design allows itself, half the row's limit; before the servo's stack capacitors they were 3.23 and 5.94 pA (CI's run at commit 229776d), and the drawing that added them moved the servo's logic tracks (`doc/failures.rst`, "The servo loop's margin near balance with BOOST high").
-On the whole extracted macro, with its sequencer on the kit's cells and CLK from a kit buffer running through the read, the wake-up reads 0.75 to 3.10 pA against the awake operating point and 0.82 to 3.23 pA from READY's rise, worst at ss_cold with −1 nA (rows macro_wakeup and macro_ready_valid of `signoff/macro.toml`, CI's run at commit 229776d); before the macro kept the clock off OUT it read 20.9 pA at tt (scratch run of the same bench on the extracted macro of commit 6e017d0).
+On the whole extracted macro, with its sequencer on the kit's cells and CLK from a kit buffer running through the read, the wake-up reads 1.14 to 3.60 pA against the awake operating point and 1.16 to 3.60 pA from READY's rise, worst at ff_hot with −1 nA (rows macro_wakeup and macro_ready_valid of `signoff/macro.toml`, CI's run at commit 4e0e0ca, extracted macro; 0.75 to 3.10 and 0.82 to 3.23 pA before the servo's stack capacitors, CI's run at commit 229776d); before the macro kept the clock off OUT it read 20.9 pA at tt (scratch run of the same bench on the extracted macro of commit 6e017d0).
 The power-down current is 212 nA at ff_hot, under half its limit, with the sequencer's seven flip-flops leaking most of the logic's 97 nA, and the servo loop's margin with BOOST high is 57.3° at ff_hot with 100 pA (pm_servo; CI's run at commit b2009da, extracted leaves) and 57.0° at ff_hot with 75 pA where the DC pore current about cancels IN's own leakage (the project's own row pm_servo_balance, 10 to 75 pA); before the stacks' capacitors that band read 49.3° at worst (ss_cold, 10 pA; scratch run of loop_servo on the extracted core at commit 5980775, `doc/failures.rst`).
-The step on the whole extracted macro (macro_function, 7.5 to 12.5 MΩ), now on +1 nA of leakage after the wake-up read, read 9.03 to 11.08 MΩ over the corners and the four steps, 11.08 MΩ at worst at ss_hot, in CI's run at commit 229776d; on 100 pA of DC in its own bench it had read 9.04 to 11.32 MΩ at commit f039318.
+The step on the whole extracted macro (macro_function, 7.5 to 12.5 MΩ), now on +1 nA of leakage after the wake-up read, read 9.03 to 11.08 MΩ over the corners and the four steps, 11.08 MΩ at worst at ss_hot, in CI's runs at commits 229776d and 4e0e0ca alike; on 100 pA of DC in its own bench it had read 9.04 to 11.32 MΩ at commit f039318.
 The input-referred gain from the channel's VDD pin is at most 0.80 nA/V at 100 kHz; from its VSS pin it is 125 to 149 nA/V (CI's run at commit 229776d), which no row judges yet (`doc/datasheet.md`, Supply rejection). A 10 mV step with 1 µs edges on the VDD pin reads 10.4 pA at tt (`make supply-step` at commit 86ba89c, outside CI).
 The servo's and the CSA's loop benches add a 1 pS shunt from every node to ground at ±3 nA and with RST high, where the drawn core's operating point did not converge without it under KLU; the servo loop bench has run without KLU since, and its shunt was kept as it was chosen (`doc/failures.rst`).
 
@@ -182,9 +183,9 @@ make test                                                   # the measurement te
 `make seq` runs the sequencer's testbench and reset test alone.
 `make crossings`, `make wake-sweep`, `make supply-step` and `make record` run outside CI, and `python3 -m lizard_ohm.plots build/signoff/lizard_ohm` draws the datasheet's curves from a sign-off run.
 Open items are listed in `signoff/pending`, and CI prints that list, its wall time and its CPU time.
-`.ci/run` on a clean clone with an empty HOME at commit b2009da (the servo's stack capacitors) ended in SIGNOFF PASS for bias, csa_core, differentiator and the channel, with every planted fault of those caught, and the channel's table above comes from it; its macro configuration did not pass: the macro's wake bench, on backward-Euler steps under ngspice's own solver at that commit because gear of order 2 stopped at clock edges on this drawing, stopped too (ss_cold, +1 nA, after about 20 minutes with no case finished), and the bench is back on gear of order 2 under KLU (`doc/failures.rst`, "The macro's wake bench stops at a clock edge"). So the macro's rows (macro_wakeup, macro_ready_valid, macro_function) are not yet judged on this drawing; the figures for them above are from commit 229776d. CI's run at commit fceed6e, with gear of order 2, ended in SIGNOFF PASS for the other four and stopped in two of the macro's eight cases; CI is therefore not green on this drawing.
+`.ci/run` on a clean clone with an empty HOME at commit 4e0e0ca (the macro's wake bench under ngspice's own solver, with CLK's edges in 0.1 ns steps) took 1205 s of wall time and 140.2 minutes of CPU time on 8 cores and ended in SIGNOFF PASS for all five configurations (bias, csa_core, differentiator, the channel and the macro), with every planted fault caught, the servo's stack_caps_off among them; the channel's table above and the macro's figures come from it. At commits fceed6e and c731fa0, on the drawing with the servo's stack capacitors, the macro's wake bench under KLU with one 2 ns clock source had stopped in two of its eight cases, and at b2009da, on backward-Euler steps, in one after about 20 minutes; the channel's four configurations passed in each (`doc/failures.rst`, "The macro's wake bench stops at a clock edge").
 
-`.ci/run` on a clean clone with an empty HOME at commit 229776d, with all five configurations at once, took 1000 s of wall time on 8 cores and 117.7 minutes of CPU time, and ended in SIGNOFF PASS for bias, csa_core, differentiator, the channel and the macro, with every planted fault caught; the tables above come from that run. CI at commit 7d74acb (the macro's post refactored, RST's fall measured) took 1011 s and 118.8 CPU-minutes, with every figure as at 229776d. The macro's wake bench, eight runs of the whole macro of which four carry the steps, took the place of its step bench's four runs and costs about 23 CPU-minutes more on this machine (scratch runs: 50 against 27); at commit 78c4799 the same five configurations without it took 1222 s and 144.0 CPU-minutes on a slower machine (`doc/failures.rst`, CI's time).
+`.ci/run` on a clean clone with an empty HOME at commit 229776d, with all five configurations at once, took 1000 s of wall time on 8 cores and 117.7 minutes of CPU time, and ended in SIGNOFF PASS for bias, csa_core, differentiator, the channel and the macro, with every planted fault caught; the tables of that time came from it. CI at commit 7d74acb (the macro's post refactored, RST's fall measured) took 1011 s and 118.8 CPU-minutes, with every figure as at 229776d. The macro's wake bench, eight runs of the whole macro of which four carry the steps, took the place of its step bench's four runs and costs about 23 CPU-minutes more on this machine (scratch runs: 50 against 27); at commit 78c4799 the same five configurations without it took 1222 s and 144.0 CPU-minutes on a slower machine (`doc/failures.rst`, CI's time).
 
 ## Layout of the repository
 

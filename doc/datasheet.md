@@ -49,23 +49,23 @@ The figure below is the channel's wake bench at tt from CI's run at commit 22977
 
 CLK keeps running through the read, as it does in an array, where a column shares one clock among channels that are still waking; the sequencer's own clock stops at READY, but its input keeps switching.
 The macro's wake bench runs the whole extracted macro with its sequencer on the kit's cells, CLK from sg13g2_buf_1 through 1 kΩ and PD released 5 ns after a rising edge, and reads OUT against the awake channel's own operating point at the same corner and leakage.
-In CI's run at commit 229776d (extracted macro):
+In CI's run at commit 4e0e0ca (extracted macro, with the servo's stack capacitors):
 
 | Corner | Error at 50 to 55 µs, +1 / −1 nA (pA) | From READY's rise (pA) | 10 ns before each clock edge (pA) |
 |---|---|---|---|
-| tt | 1.28 / 1.05 | 1.28 / 1.07 | 0.54 / 0.30 |
-| ss_cold | 1.09 / 3.10 | 1.15 / 3.23 | 0.58 / 2.48 |
-| ss_hot | 2.16 / 0.75 | 2.23 / 0.82 | 1.54 / 0.13 |
-| ff_hot | 2.41 / 2.25 | 2.85 / 2.77 | 1.62 / 1.46 |
+| tt | 1.14 / 1.71 | 1.16 / 1.71 | 0.50 / 1.05 |
+| ss_cold | 1.34 / 1.59 | 1.44 / 2.04 | 0.84 / 0.96 |
+| ss_hot | 1.27 / 2.02 | 1.69 / 2.02 | 0.63 / 1.47 |
+| ff_hot | 2.15 / 3.60 | 2.15 / 3.60 | 1.39 / 2.84 |
 
 The first column less the last bounds what the clock's edges add at OUT: at most 0.8 pA.
 Before the macro's layout kept CLK and the PD track away from C_d and OUT, the same bench read 20.9 pA at tt on the extracted macro of commit 6e017d0 (scratch run; `failures.rst`, Clock edges on OUT of the whole macro).
-`make macro-wake` runs the bench with CLK from a 2 ns source instead, outside CI: on the extracted macro of commit 229776d it read 0.19 to 2.55 pA at 50 to 55 µs and 0.37 to 2.84 pA from READY's rise, worst at ss_cold with −1 nA, under the buffer's figures at every corner, so the port needs no particular edge rate.
+`make macro-wake` runs the bench with CLK from a 2 ns source instead, outside CI: on the extracted macro of commit 229776d it read 0.19 to 2.55 pA at 50 to 55 µs and 0.37 to 2.84 pA from READY's rise, worst at ss_cold with −1 nA, under the buffer's figures at every corner, so the port needs no particular edge rate. With the stack capacitors (scratch runs with the deck of commit 4e0e0ca) it read 0.56 to 2.91 pA and 0.57 to 2.91 pA in seven of the eight cases, under the buffer's figures or within 0.001 pA of them in each; the eighth, ss_cold with +1 nA, lost its operating point to ngspice's transient fallback (`signoff/pending`). At tt with the buffer, −0.3, 0 and +0.3 nA read 2.20, 1.78 and 1.25 pA.
 
 ## Results
 
 <!-- results: written by python3 -m lizard_ohm.report from build/signoff/lizard_ohm/spec/table.md -->
-Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit b2009da. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
+Figures from `signoff run signoff/lizard_ohm.toml` in CI's run at commit 4e0e0ca. In the rows marked 'extracted leaves' the core (the CSA, the servo, C_int and the reset switch), the differentiator with its passives and the bias are simulated from their extracted layouts (capacitance only; the core's fingers merged), with the wires between them from the macro's extraction (make wires). The pd row adds the sequencer as the kit's standard cells from the routed netlist, the model row compares the Verilog-A model with the same transistors, and the sequencer's rows judge its RTL and its routed layout. Rows marked 'the project's own row' are not the specification's: their limits are the project's, in signoff/lizard_ohm.toml. The whole extracted macro's rows, its wake-up and its step, are in signoff/macro.toml, outside this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -221,7 +221,7 @@ The drawn core (the CSA, the servo, C_int and the reset switch) is 206.5 µm by 
 
 The channel is one hard macro, `lizard_ohm_macro`, 227.0 µm by 311.2 µm (70,664 µm²), drawn by `layout/macro.py` with its LEF abstract (`make macro`).
 Its configuration `signoff/macro.toml` runs DRC and LVS on the whole macro, the sequencer's cells included, checks the LEF, and runs the macro's wake bench on the extracted macro at every corner (above), whose runs with +1 nA go on with the four ±500 pA steps, 10 µs apart from 56.5 µs after PD's release.
-The macro's rows have not been judged on the drawing with the servo's stack capacitors: its wake bench stops at clock edges under every recipe tried (README). On the drawing before the capacitors (CI's run at commit 229776d) the macro's transimpedance read 9.03 to 11.08 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.08 MΩ at worst at ss_hot, and its wake-up 3.10 pA and from READY's rise 3.23 pA at worst (rows macro_wakeup and macro_ready_valid, at most 20 pA), both at ss_cold with −1 nA.
+In CI's run at commit 4e0e0ca (extracted macro) the macro's transimpedance read 9.03 to 11.08 MΩ over the corners and steps (row macro_function, 7.5 to 12.5 MΩ), 11.08 MΩ at worst at ss_hot, and its wake-up and from READY's rise 3.60 pA at worst (rows macro_wakeup and macro_ready_valid, at most 20 pA), at ff_hot with −1 nA; before the servo's stack capacitors (CI's run at commit 229776d) the step read the same and the wake-up 3.10 and 3.23 pA at worst, at ss_cold with −1 nA.
 The sequencer's strip is mirrored so that its pins face away from the differentiator, and READY and CLK leave it straight to the right edge; the PD pin's track lies by the core and OUT's is the channel's top track, because the sequencer couples each clock edge into its own PD input.
 
 | Pins | Edge | Layer |
